@@ -2,15 +2,30 @@
 # Makefile    Build, simulate and sign off indigo-vref
 # ==============================================================================
 
-PYTHON  ?= python3
 CONFIG   = signoff/indigo_vref.toml
 CORNER  ?= typ_1p20V_27C
-CORNERS  = typ_1p20V_27C slow_1p08V_m40C fast_1p32V_125C
+CORNERS  = typ_1p20V_27C slow_1p08V_m40C fast_1p32V_125C fs_1p08V_125C fs_1p08V_m40C
 BUILD    = build
+VENV     = $(BUILD)/venv
+PYTHON   = $(VENV)/bin/python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+CELLS    = vref_core vref_mirror
 
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: run derive sim test unit signoff benches ladder trim-corners clean
+.PHONY: run derive sim test unit gds extract rules png signoff benches ladder trim-corners \
+        crossings mismatch-200 clean
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+# The system python3 may refuse installs (PEP 668), so the tests run in a
+# virtual environment of their own.
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(PYTHON)
 
 # ------------------------------------------------------------------------------
 # Main job: derivation, then the whole reference at one corner
@@ -18,26 +33,51 @@ export PYTHONPATH := $(CURDIR)/src
 
 run: derive sim
 
-# R1 is drawn 4 % below its zero-slope value, for the amplifier's offset
-# drift and the output leg's VDS, which the core alone does not have
-DERIVE_ARGS = --hbt typ --current 1.5u --tap 0.6 --r1-scale 0.96
-
+# sizes from ip/design_point.toml
 derive:
-	$(PYTHON) -m indigo_vref.derivation $(DERIVE_ARGS)
+	python3 -m indigo_vref.derivation
 
 sim:
 	signoff sim $(CONFIG) vref --corner $(CORNER) --samples 0 --out $(BUILD)/sim
 
 # ------------------------------------------------------------------------------
-# Tests: unit tests, then the sign-off of every configuration
+# Layout
 # ------------------------------------------------------------------------------
 
-test: unit signoff
+gds: $(CELLS:%=$(BUILD)/gds/%.gds)
 
-unit:
+$(BUILD)/gds/%.gds: layout/draw.py ip/design_point.toml src/indigo_vref/derivation.py
+	@mkdir -p $(BUILD)/gds
+	$(LAYOUT_PYTHON) layout/draw.py $* $@
+
+# The core's extraction gets back the schematic's selft=0 on each npn13G2,
+# which no layout carries.
+extract: gds
+	signoff extract signoff/vref_core.toml vref_core -D core_extracted=
+	python3 src/indigo_vref/extraction.py $(BUILD)/extracted/vref_core.spice \
+	  $(BUILD)/extracted/vref_core_selft0.spice
+
+rules: gds $(PYTHON)
+	@for cell in $(CELLS); do \
+	  $(PYTHON) layout/rules.py $(BUILD)/gds/$$cell.gds $$cell || exit 1; \
+	done
+
+# pictures for the datasheet, committed
+png:
+	@for cell in $(CELLS); do \
+	  $(LAYOUT_PYTHON) layout/draw.py $$cell $(BUILD)/gds/$$cell.gds --png doc/$${cell}_layout.png || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Tests: unit tests, layout rules, then the sign-off of every configuration
+# ------------------------------------------------------------------------------
+
+test: unit rules signoff
+
+unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
@@ -47,20 +87,29 @@ signoff:
 # Longer runs, outside CI
 # ------------------------------------------------------------------------------
 
-# every bench at the three corners, nominal sample only
-benches:
-	@for bench in vref tempco stability psrr idd startup derivation trim; do \
+# every bench at the five corners, nominal sample only
+benches: extract
+	@for bench in vref tempco stability psrr idd startup derivation trim ladder; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 \
 	      --out $(BUILD)/benches/$$bench/$$corner || exit 1; \
 	  done; \
 	done
 
-trim-corners:
+trim-corners: extract
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 \
 	    --out $(BUILD)/trim/$$corner || exit 1; \
 	done
+
+# every block's shortest bench at the 40 crossings of the ranges, nominal
+# sample, written to doc/crossings.rst
+crossings: extract
+	python3 benches/crossings.py --jobs 6
+
+# trimmed error over 200 mismatch samples at two corners
+mismatch-200: extract
+	python3 benches/mismatch.py --samples 200
 
 LADDER_DIR     ?= $(BUILD)/ladder
 LADDER_CORNERS  = tt,typ,27,1.20 ss,wcs,-40,1.08 ff,bcs,125,1.32

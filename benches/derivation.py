@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
 from indigo_vref.derivation import (DerivationError, LogError, comparison_deck, parse_log,  # noqa: E402
-                                    report, size_core, worst_difference)
+                                    read_design_point, report, size_core, worst_difference)
 from indigo_vref.vbic import ModelError  # noqa: E402
 
 
@@ -36,9 +36,9 @@ def main():
     if not header.is_file():
         fail(f"header {header} does not exist")
 
-    # Derivation at the corner's HBT section
+    # Derivation at the design point, with the corner's HBT and resistor sections
     try:
-        sizing = size_core(hbt, res)
+        sizing = size_core(read_design_point(), hbt, res)
     except (ModelError, DerivationError, OSError, ValueError) as error:
         fail(str(error))
     (folder / "derivation.txt").write_text(report(sizing))

@@ -22,7 +22,7 @@ XCL   VREF 0 cap_cmim w=115u l=115u
 
 .control
 save i(VSUP) v(VREF)
-tran 0.2u 300u
+tran 0.2u 300u uic
 meas tran idd_avg AVG i(VSUP) FROM=250u TO=300u
 meas tran vref_end FIND v(VREF) AT=300u
 * vref_end enters, so a transient cut short prints no figure

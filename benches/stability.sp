@@ -36,11 +36,12 @@ CL    VREF  0 20p
 VP    PG  PGX DC 0 AC 1
 IP    0   PGX DC 0 AC 0
 
-* near the running state, to help the operating point
-.nodeset v(A)=0.6 v(B)=0.6 v(PG)=0.65 v(VREF)=0.5
-
 .control
 save v(PG) v(PGX) i(VP) v(VREF)
+
+* Operating point by a transient from zero, as in the psrr bench, because
+* ngspice's own fallback lands in an arbitrary state. VREF there is printed.
+optran 0 0 0 1u 1m 0
 op
 let vref_op = v(VREF)
 print vref_op

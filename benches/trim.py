@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
+from indigo_vref.bench import signoff_files  # noqa: E402
 from indigo_vref.trim import (MID_CODE, TrimError, check_log, read_figure,  # noqa: E402
                               read_temperature, trim, worst_error)
 
@@ -118,8 +119,10 @@ def measure(session, name, temp, vdd, code):
 
     Every point starts from zero and runs the start-up, because an operating
     point of the self-biased core can settle in the zero-current state, and a
-    failed one silently becomes a transient from an unknown state. The code
-    is loaded by the pins after the supply ramp, as the trim register does.
+    failed one silently becomes a transient from an unknown state. The run
+    starts by uic with every node at zero, which is the solution with the
+    supply at 0 V, so no operating point is solved. The code is loaded by the
+    pins after the supply ramp, as the trim register does.
     """
     commands = [f"option temp={temp:g}",
                 f"alter @vsup[pwl] = {pwl([(0, 0), (RAMP, vdd)])}"]
@@ -128,7 +131,7 @@ def measure(session, name, temp, vdd, code):
         points = [(0, 0), (LOAD, 0), (LOAD + EDGE, level)]
         commands.append(f"alter @vt{bit}[pwl] = {pwl(points)}")
     commands += [
-        f"tran 0.1u {STOP:g}",
+        f"tran 0.1u {STOP:g} uic",
         f"meas tran m_{name} AVG v(vref) FROM={WINDOW[0]:g} TO={WINDOW[1]:g}",
         f"meas tran m_{name}_pp PP v(vref) FROM={SETTLE[0]:g} TO={SETTLE[1]:g}",
         f"let {name} = m_{name}",
@@ -163,13 +166,7 @@ def measure(session, name, temp, vdd, code):
 # ------------------------------------------------------------------------------
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    top = ROOT / "ip" / "indigo_vref.spice"
-    for path in (header, netlist, top):
-        if not path.is_file():
-            raise BenchError(f"missing {path}")
+    folder, header, netlist, top = signoff_files(BenchError)
     print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}", file=sys.stderr)
 

@@ -139,7 +139,7 @@ fast_1p32V_125C ('Transient op failed, timestep too small').
 
 Fix: the AC and DC decks set nodesets near the running state (A and B at
 0.6 V, PG at 0.65 V, VREF at 0.5 V). The decks still print the operating
-point's VREF, so a wrong state shows.
+point's VREF, so a wrong state shows. Superseded by note 21.
 
 10. Trim run stopped on a recovered operating point
 ===================================================
@@ -151,7 +151,164 @@ transient, taken with the supply at 0 V, where N1 and NZ of the amplifier have
 no DC path. ngspice's gmin stepping completed on the next lines, and the point
 settled to 0.49824 V within 0.5 nV.
 
-Fix: the trim bench accepts a singular-matrix warning only when one of the
-next six lines reports that gmin or source stepping completed. Every other
-failure line still stops the run. The test cases trim_point_recovered.log and
-trim_point_singular.log hold both sides of the rule.
+Fix: the trim bench accepted a singular-matrix warning only when one of the
+next six lines reported that gmin or source stepping completed. Superseded by
+note 22, which removes the rule.
+
+11. Input pair out of saturation at fs, 1.08 V, 125 C
+=====================================================
+
+With the fs corners in the limits, the vref bench at fs_1p08V_125C gave the
+input device on tap B a VDS of 99 mV against a VDSAT of 144 mV (pair margin
+-95 mV), and the trim bench gave 2.62 % on the nominal sample. The slow 2/8 um
+PMOS load needed a VGS of 0.64 V while the taps sat at 0.28 V, and N1 sat
+90 mV below ND.
+
+Fix: a 4/4 um load (about 0.1 V less VGS on a slow PMOS), an 80/4 um pair, and
+a second stage matched to the load so that N1 sits at ND (note 12). The pair
+margin at fs_1p08V_125C is now +108 mV.
+
+12. Sink current not four times the bias
+========================================
+
+The 16/4 um sink carried 6.7 times the 4/4 um bias device at the same VGS,
+a width effect of the kit's NMOS, and its drain at PG added another 16 % at
+L = 4 um. The systematic offset between the core nodes was 3.4 to 8.4 mV.
+
+Fix: bias, tail and sink are copies of one 32/8 um unit (sink four copies),
+and the second stage is eight copies of the 4/4 um load. The offset between
+the core nodes is under 0.75 mV at the five corners (vref bench).
+
+13. Hold device leaking at the fast corner
+==========================================
+
+HOLDB rested 75 mV below VDD at fast_1p32V_125C because the release mirror
+worked in triode against 1 MOhm. The hold PMOS then leaked 7.3 nA into N1 and
+moved VREF by -0.36 % at 125 C only.
+
+Fix: the release node drives an inverter pair, so HOLDB is rail to rail, and
+the hold device is 2/4 um. The leakage at the fast corner is 0.4 nA and the
+vref bench prints HOLDB under 0.01 mV below VDD.
+
+14. Output leg near triode at 1.08 V and 125 C
+==============================================
+
+The 32 kOhm lift of note 8 left the output PMOS at VDS 0.31 V at
+fs_1p08V_125C. With the repaired amplifier, the 1 kHz ripple figure there was
+36.3 dB with 32 kOhm, 42.3 dB with 16 kOhm, 43.1 dB with 12 kOhm and 40.2 dB
+with no resistor (scratch decks of the psrr bench on the schematic).
+
+Fix: 12 kOhm (rppd 1/46.5 um). The output leg's margin is 0.22 V at
+fs_1p08V_125C.
+
+15. Gate current in the trim ladder
+===================================
+
+At ff, bcs, 125 C and 1.32 V the 56/0.13 um switches passed enough gate
+current into the 15 kOhm below them to move VREF by 0.244 %, and the steps
+ran from 0.342 to 0.522 % (make ladder).
+
+Fix: 32/0.13 um switches (ng = 4) and 2.5 kOhm below them, with the binary
+segments drawn again for about 20 Ohm of Ron. make ladder now gives steps of
+0.378 to 0.404 % and 0.035 % of gate current at the fast corner, and Ron of
+24.4 Ohm (8.4 % of an LSB) at the slow corner.
+
+16. Slope left after the offset was removed
+===========================================
+
+R1 had been drawn at 0.96 of its zero-slope value to cancel the slope of the
+amplifier's offset drift (note 8). With the offset removed (note 12), the
+tempco bench gave 79 to 100 ppm/C.
+
+Fix: R1 at 1.017 of its zero-slope value (ip/design_point.toml). The tempco
+bench gives 2.7 to 21 ppm/C at the five corners.
+
+17. Unit segments drift against R3
+==================================
+
+With R0 and R1 cut into short equal units, the two heads of each unit, at
+-950 ppm/K against +170 ppm/K for the body, made the units drift about
+10 ppm/K slower than the long R3, and the tempco bench at the fast corner
+rose from 21.5 to 33.6 ppm/C.
+
+Fix: the derivation models the head drift of R0 and R1 and treats R3 as a
+long resistor, which lowers the zero-slope R1 by 0.9 %.
+
+18. Substrate ties too far from the array's centre
+==================================================
+
+The first core layout had substrate ties only in a ring round the array and
+the resistor row. The project's rule measurement (layout/rules.py) found the
+centre collector bars 57.4 um from a tie against the 20 um of LU.b. The kit's
+deck did not flag it, because it counts each npn13G2's own P+ Activ, which has
+no contact, as a tie.
+
+Fix: two tie strips between unit rows, placed symmetrically so the common
+centroid holds, and one below the bottom dummy row. The farthest N+ now lies
+13.7 um from a tie.
+
+19. Extracted runs four times slower
+====================================
+
+With vref_core drawn, a trim run at slow_1p08V_m40C took 167 s against about
+35 s on the schematic, because the extraction adds 841 coupling capacitors
+among 191 nets of the core. Setting selft=0 on the extracted npn13G2 gained
+only 20 %.
+
+Fix: KLU as the linear solver ([spice] options). The same trim run takes 48 s
+and gives the same error to four digits. KLU breaks .noise, which no bench
+uses.
+
+20. Operating point of the small-signal benches
+===============================================
+
+With the repaired circuit and the drawn core, the psrr and stability decks
+failed at fs_1p08V_125C ("Transient op failed, timestep too small" inside an
+npn13G2 instance) with ngspice's transient operating point after a 10 us
+supply ramp, and with 0.1 and 0.5 us steps. Newton with gmin and source
+stepping first gave a loop gain of -331 dB there, a zero-current state.
+
+Fix: the operating point is a transient of 1 ms from zero with the supply at
+its full value (optran 0 0 0 1u 1m 0). It converges at the five corners with
+VREF equal to the vref bench's, and both decks print it for a goal.
+
+21. AC rejection at 1 kHz depends on the operating point
+========================================================
+
+The psrr bench's AC figure at 1 kHz changed with the transient operating
+point's step and length: 23.9, 41.4 and 46.7 dB at typ_1p20V_27C for
+operating points whose node voltages agree within 10 uV. The 1 kHz ripple
+transient from zero in the same deck read 53.98 dB with reltol 1e-4 and 1e-6,
+and with 10 and 40 mV of ripple, and a run without ripple gave no signal
+above 2e-14. The cause is not found.
+
+Fix, in part: the row psrr_1k takes the ripple transient. The AC figure is
+printed beside it with the gap, and the item stands in signoff/pending.
+
+22. Singular matrix at the first point
+======================================
+
+With the drawn core and KLU, the first point of the trim bench's runs from
+zero reported singular matrices at the internal base node of npn13G2
+(baseBI) and at resistor nodes of the core, which gmin stepping then solved.
+The amplifier's NZ now has a DC path through the nulling resistor, so the
+warning of note 10 no longer came from the amplifier.
+
+Fix: every transient from zero starts with uic. With the supply at 0 V all
+nodes at zero are the solution, so no operating point is solved, and the
+trim bench fails on any singular-matrix line again.
+
+23. Planted start-up fault not caught
+=====================================
+
+The planned fault that moves the injection device's drain from PG to VDD
+failed no start-up figure. With the patch applied, the startup bench gave
+4.09, 2.25 and 9.76 us at typ, fast and slow (nominal), and all 20 samples
+at fast_1p32V_125C started. While HOLDB holds the amplifier's second stage
+off, the amplifier's own sink, biased from its own rhigh, pulls PG low, so
+the core starts without the injection.
+
+Fix: the design is kept. The start-up is guarded by the planted fault
+fault_startup_hold (the HOLDB driver's PMOS source on VSS). With it the
+startup bench ended at 0.88 to 1.09 V with no settle_us at typ, slow, fast
+and fs_1p08V_125C (nominal). fault_startup_drain stands in signoff/pending.

@@ -18,10 +18,13 @@ XMB  DB   PG VDD VDD sg13_lv_pmos w=22u l=6u
 XMO1 NO   PG VDD VDD sg13_lv_pmos w=22u l=6u
 XMO2 NO   PG VDD VDD sg13_lv_pmos w=22u l=6u
 
-* The output leg's drain is lifted by 32 kOhm above VREF, towards the core
-* legs' drains at node A. With VDS closer in the three legs, their gds/I
-* track, and the supply reaches VREF much less at low frequency.
-XRX  NO   DOUT VSS rppd w=1u l=125u
+* The output leg's drain is lifted by 12 kOhm above VREF, towards the core
+* legs' drains, so that the three legs' gds/I track and the supply reaches
+* VREF less at low frequency. More lift leaves the output leg near triode at
+* 1.08 V and 125 C, where node A is lowest, and less lift loses the cold
+* match. PSRR at 1 kHz of the worst corner peaks near 12 kOhm (36 dB at
+* 32 kOhm, 40.2 dB without the resistor).
+XRX  NO   DOUT VSS rppd w=1u l=46.5u
 
 * ------------------------------------------------------------------------------
 * Bypass

@@ -5,9 +5,11 @@
 .subckt vref_startup VDD VSS PG SENSE HOLDB
 
 * Sense on node A with one unit of the core's own npn13G2, so the trip tracks
-* node A over process and temperature. Its collector feeds a PMOS mirror and
-* never saturates, because a saturated npn13G2 draws tens of nA of parasitic
-* base current from node A.
+* node A over process and temperature. Hot, the collector sits above the base.
+* Cold at 1.08 V it falls up to 0.15 V below the base, too little to forward
+* the base-collector junction at -40 C, so the base current stays at its beta
+* value. That current, 0.7 to 3 nA for the unit, leaves node A's leg (under
+* 0.08 % of it) and is trimmed out with the rest of the leg's error.
 XQS1  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
 XQS2  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
 XQS3  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
@@ -18,21 +20,26 @@ XQS7  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
 XQS8  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
 XQS9  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
 
-* mirror, 1:2, into the hold release. 2/4 um keeps QC near VDD - 0.55 V,
-* above node A, at every corner.
-XMPD  QC   QC VDD VDD sg13_lv_pmos w=2u l=4u
-XMPO1 HOLDB QC VDD VDD sg13_lv_pmos w=2u l=4u
-XMPO2 HOLDB QC VDD VDD sg13_lv_pmos w=2u l=4u
+* mirror, 1:2, into the release node REL. W/L = 2 keeps the diode's VSG low,
+* which is the collector's headroom.
+XMPD  QC   QC  VDD VDD sg13_lv_pmos w=8u l=4u
+XMPO1 REL  QC  VDD VDD sg13_lv_pmos w=8u l=4u
+XMPO2 REL  QC  VDD VDD sg13_lv_pmos w=8u l=4u
 
-* Pull-down, 1 MOhm. HOLDB crosses mid-supply near 0.25 uA of sense current,
-* about a sixth of the running value, so the trip sits some 45 mV below the
-* running node A and far above the low-current equilibrium.
-XRD   HOLDB VSS VSS rhigh w=0.5u l=340u
+* Pull-down, 1 MOhm. REL crosses mid-supply near 0.25 uA of sense current,
+* a fraction of the running value, so the trip sits below the running node A
+* and far above the low-current equilibrium.
+XRD   REL  VSS VSS rhigh w=0.5u l=340u
 
 * SU, high while the core is off. Long L limits the crossing current while
-* HOLDB moves slowly.
-XMIP  SU   HOLDB VDD VDD sg13_lv_pmos w=0.5u l=2u
-XMIN  SU   HOLDB VSS VSS sg13_lv_nmos w=0.5u l=2u
+* REL moves slowly.
+XMIP  SU   REL VDD VDD sg13_lv_pmos w=0.5u l=2u
+XMIN  SU   REL VSS VSS sg13_lv_nmos w=0.5u l=2u
+
+* HOLDB, rail to rail. REL rests 50 to 60 mV below VDD at the fast corner,
+* which would leave the hold device in vref_amp leaking into N1.
+XMHP  HOLDB SU VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMHN  HOLDB SU VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * injection into PG, a few uA with SU at VDD. 0.5/10 um cannot pull the
 * mirror into a latched state.

@@ -153,8 +153,10 @@ FIGURES = {
     "psrr": ["psrr_1k_db", "psrr_10m_db"],
     "idd": ["idd_ua"],
     "stability": ["pm_deg"],
-    "startup": ["vref_end", "settle_us"],
-    "vref": ["vref", "sat_pair", "sat_tail", "sat_load", "sat_mirror"],
+    "startup_ramp": ["ramp10_end", "ramp1m_end", "settle_us", "overshoot_pct", "idd_peak_ua"],
+    "startup_held": ["pglow_end", "ab200_end", "ab600_end"],
+    "vref": ["vref", "sat_pair", "sat_tail", "sat_load", "sat_stage2", "sat_sink",
+             "sat_mirror_a", "sat_mirror_b", "sat_mirror_out", "offset_mv", "holdb_mv"],
 }
 
 
@@ -193,6 +195,13 @@ def test_tempco_bow_has_interior_extreme(bow, tmp_path):
     assert figure(log, "box_ppm") == pytest.approx(expected, rel=5e-3)
 
 
+def test_tempco_unsettled_point_fails(tmp_path):
+    log = clean(simulate("tempco", "bench_tempco.sp", tmp_path, wobble="1m"))
+    assert figure(log, "points") == 11
+    with pytest.raises(MeasurementError):
+        figure(log, "box_ppm")
+
+
 def test_tempco_short_sweep_fails(tmp_path):
     log = simulate("tempco", "bench_tempco.sp", tmp_path, tmax=100)
     assert errors(log)
@@ -214,16 +223,38 @@ def divider_rejection(frequency):
 def test_psrr_divider(tmp_path):
     # 40 dB at 1 kHz, 25.4 dB at 10 MHz and 20.1 dB at 100 MHz
     log = clean(simulate("psrr", "bench_psrr.sp", tmp_path))
-    assert figure(log, "vref_op") == pytest.approx(1.2 * 1e3 / 100.01e3, rel=1e-4)
-    assert figure(log, "psrr_1k_db") == pytest.approx(40.0, abs=0.02)
+    # The transient operating point lands within 0.05 % of the DC solution
+    assert figure(log, "vref_op") == pytest.approx(1.2 * 1e3 / 100.01e3, rel=5e-4)
+    assert figure(log, "psrr_1k_ac_db") == pytest.approx(40.0, abs=0.02)
+    assert figure(log, "psrr_1k_tran_db") == pytest.approx(40.0, abs=0.05)
+    assert figure(log, "psrr_1k_db") == pytest.approx(40.0, abs=0.05)
+    assert figure(log, "psrr_1k_gap_db") < 0.05
     assert figure(log, "psrr_10m_db") == pytest.approx(divider_rejection(10e6), abs=0.02)
     assert figure(log, "psrr_worst_db") == pytest.approx(divider_rejection(100e6), abs=0.02)
+    assert figure(log, "psrr_worst_hz") == pytest.approx(100e6, rel=1e-6)
 
 
 def test_psrr_gain_reads_negative(tmp_path):
     log = clean(simulate("psrr", "bench_psrr_gain.sp", tmp_path))
-    for name in ("psrr_1k_db", "psrr_10m_db", "psrr_worst_db"):
-        assert figure(log, name) == pytest.approx(-20 * math.log10(2), abs=0.01)
+    for name in ("psrr_1k_ac_db", "psrr_1k_tran_db", "psrr_1k_db", "psrr_10m_db",
+                 "psrr_worst_db"):
+        assert figure(log, name) == pytest.approx(-20 * math.log10(2), abs=0.02)
+
+
+@pytest.mark.parametrize("rlow, rhigh, frequency", [(10, 1e3, 10e3), (1e3, 10, 1e6)])
+def test_psrr_worst_dip_either_order(rlow, rhigh, frequency, tmp_path):
+    # The deeper dip, with 10 Ohm in its branch, leaves about 0.09 dB
+    log = clean(simulate("psrr", "bench_psrr_dips.sp", tmp_path, rlow=rlow, rhigh=rhigh))
+    assert figure(log, "psrr_worst_hz") == pytest.approx(frequency, rel=1e-3)
+    assert figure(log, "psrr_worst_db") < 0.5
+
+
+def test_psrr_judges_lower_of_ac_and_ripple(tmp_path):
+    # At 1 kHz the LC branches make the AC and the ripple figures equal, so
+    # the judged figure is the lower one whichever it is.
+    log = clean(simulate("psrr", "bench_psrr_dips.sp", tmp_path))
+    lower = min(figure(log, "psrr_1k_ac_db"), figure(log, "psrr_1k_tran_db"))
+    assert figure(log, "psrr_1k_db") == pytest.approx(lower, abs=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -331,99 +362,154 @@ def last_exit(tau, ring, band=0.01, stop=140e-6, step=1e-9):
     return low
 
 
-def test_startup_farthest_first_and_above(tmp_path):
-    log = clean(simulate("startup", "bench_startup.sp", tmp_path,
-                         end_ramp10=0.522, end_ab600=0.486))
-    assert figure(log, "vref_end") == pytest.approx(0.522, abs=1e-5)
-
-
-def test_startup_farthest_last_and_below(tmp_path):
-    log = clean(simulate("startup", "bench_startup.sp", tmp_path,
-                         end_ramp10=0.512, end_ab600=0.486))
-    assert figure(log, "vref_end") == pytest.approx(0.486, abs=1e-5)
-
-
-def test_startup_farthest_in_between(tmp_path):
-    log = clean(simulate("startup", "bench_startup.sp", tmp_path,
-                         end_ramp10=0.510, end_pglow=0.485, end_ab600=0.512))
-    assert figure(log, "vref_end") == pytest.approx(0.485, abs=1e-5)
+def overshoot(tau, ring, stop=300e-6, step=1e-9):
+    """Peak of 1 - exp(-t/tau) cos(2 pi ring t), in percent above 1."""
+    peak = max(1 - math.exp(-index * step / tau) * math.cos(2 * math.pi * ring * index * step)
+               for index in range(int(stop / step)))
+    return (peak - 1) * 100
 
 
 def test_startup_settles_from_end_of_ramp(tmp_path):
     # 5 us time constant from the end of the ramp, 1 % after 5 ln 100 us
-    log = clean(simulate("startup", "bench_startup.sp", tmp_path))
+    log = clean(simulate("startup_ramp", "bench_startup_ramp.sp", tmp_path))
     assert figure(log, "settle_us") == pytest.approx(SETTLE_US, abs=0.3)
+    assert figure(log, "ramp10_end") == pytest.approx(0.501, abs=1e-6)
+    assert figure(log, "ramp1m_end") == pytest.approx(0.502, abs=1e-6)
+    assert figure(log, "overshoot_pct") == pytest.approx(0.0, abs=1e-3)
+
+
+def test_startup_peak_supply_current(tmp_path):
+    # 1.2 V over 12 kOhm at the end of the ramp
+    log = clean(simulate("startup_ramp", "bench_startup_ramp.sp", tmp_path))
+    assert figure(log, "idd_peak_ua") == pytest.approx(100.0, rel=1e-3)
 
 
 def test_startup_settle_counts_last_exit_from_band(tmp_path):
     # The ringing enters the 1 % band first at 2.5 us and leaves it last near
-    # 45 us.
+    # 45 us. Its first peak is about 73 % above the end value.
     expected = last_exit(10e-6, 100e3) * 1e6
     assert expected > 40
-    log = clean(simulate("startup", "bench_startup.sp", tmp_path, tau="10u", ring="100k"))
+    log = clean(simulate("startup_ramp", "bench_startup_ramp.sp", tmp_path,
+                         tau="10u", ring="100k"))
     assert figure(log, "settle_us") == pytest.approx(expected, abs=0.3)
+    assert figure(log, "overshoot_pct") == pytest.approx(overshoot(10e-6, 100e3), abs=0.5)
 
 
 @pytest.mark.parametrize("final", [0.485, 0.520])
 def test_startup_settle_printed_inside_window(final, tmp_path):
-    log = clean(simulate("startup", "bench_startup.sp", tmp_path, end_ramp10=final))
+    log = clean(simulate("startup_ramp", "bench_startup_ramp.sp", tmp_path, end_ramp10=final))
     assert figure(log, "settle_us") == pytest.approx(SETTLE_US, abs=0.3)
 
 
 @pytest.mark.parametrize("final", [0.28, 0.475, 0.530])
 def test_startup_stuck_prints_no_settle(final, tmp_path):
-    log = clean(simulate("startup", "bench_startup.sp", tmp_path, end_ramp10=final))
-    assert figure(log, "vref_end") == pytest.approx(final, abs=1e-5)
+    log = clean(simulate("startup_ramp", "bench_startup_ramp.sp", tmp_path, end_ramp10=final))
+    assert figure(log, "ramp10_end") == pytest.approx(final, abs=1e-5)
     with pytest.raises(MeasurementError):
         figure(log, "settle_us")
 
 
-def test_startup_end_outside_window_is_not_hidden(tmp_path):
-    log = clean(simulate("startup", "bench_startup.sp", tmp_path,
-                         end_pglow=0.479, end_ab600=0.523))
-    assert not 0.480 <= figure(log, "vref_end") <= 0.525
-
-
-def test_startup_failed_run_fails(tmp_path):
-    log = simulate("startup", "bench_startup.sp", tmp_path, fault=0.3)
+def test_startup_failed_ramp_fails(tmp_path):
+    log = simulate("startup_ramp", "bench_startup_ramp.sp", tmp_path, fault=1)
     assert errors(log)
     with pytest.raises(MeasurementError):
-        figure(log, "vref_end")
+        figure(log, "ramp1m_end")
+
+
+def test_startup_held_end_values(tmp_path):
+    values = {"pglow": 0.481, "ab200": 0.524, "ab300": 0.497, "ab400": 0.510,
+              "ab500": 0.276, "ab600": 0.499}
+    log = clean(simulate("startup_held", "bench_startup_held.sp", tmp_path,
+                         **{f"end_{run}": value for run, value in values.items()}))
+    for run, value in values.items():
+        assert figure(log, f"{run}_end") == pytest.approx(value, abs=1e-5)
+
+
+def test_startup_held_failed_run_fails(tmp_path):
+    log = simulate("startup_held", "bench_startup_held.sp", tmp_path, fault=0.3)
+    assert errors(log)
+    with pytest.raises(MeasurementError):
+        figure(log, "ab300_end")
 
 
 # ------------------------------------------------------------------------------
 # vref
 # ------------------------------------------------------------------------------
 
-def saturation_margin(log, device, drain):
-    assert abs(figure(log, f"vds_{device}")) == pytest.approx(drain, abs=1e-6)
-    return drain - abs(figure(log, f"vdsat_{device}"))
+def margin(vds, vgs, vth, ut, rule=0.05):
+    overdrive = max(vgs - abs(vth), 0.0)
+    return vds - math.sqrt(overdrive ** 2 + (4 * ut) ** 2) - rule
+
+
+VREF_NETS = {"v_ref": 0.501, "v_a": 0.62, "v_b": 0.6204, "v_pg": 0.70, "v_ta": 0.37,
+             "v_tb": 0.3702, "v_hold": 1.1995, "v_nt": 0.28, "v_nd": 0.74, "v_n1": 0.73,
+             "v_nb": 0.15, "v_no": 0.59, "v_ut": 0.025865}
+
+
+def expected_margins(log, nets, vdd=1.2):
+    ut = nets["v_ut"]
+    vth = {name: figure(log, f"vth_{name}") for name in
+           ("p1", "p2", "tl", "ld", "s2", "sk", "ma", "mb", "mo")}
+    pair = min(margin(nets["v_nd"] - nets["v_nt"], nets["v_ta"] - nets["v_nt"], vth["p1"], ut),
+               margin(nets["v_n1"] - nets["v_nt"], nets["v_tb"] - nets["v_nt"], vth["p2"], ut))
+    source_gate = vdd - nets["v_pg"]
+    return {
+        "sat_pair": pair,
+        "sat_tail": margin(nets["v_nt"], nets["v_nb"], vth["tl"], ut),
+        "sat_load": margin(vdd - nets["v_n1"], vdd - nets["v_nd"], vth["ld"], ut),
+        "sat_stage2": margin(vdd - nets["v_pg"], vdd - nets["v_n1"], vth["s2"], ut),
+        "sat_sink": margin(nets["v_pg"], nets["v_nb"], vth["sk"], ut),
+        "sat_mirror_a": margin(vdd - nets["v_a"], source_gate, vth["ma"], ut),
+        "sat_mirror_b": margin(vdd - nets["v_b"], source_gate, vth["mb"], ut),
+        "sat_mirror_out": margin(vdd - nets["v_no"], source_gate, vth["mo"], ut),
+    }
 
 
 def test_vref_node_readout(tmp_path):
     log = clean(simulate("vref", "bench_vref.sp", tmp_path, osdi=True))
-    expected = {"vref": 0.501, "va": 0.62, "vb": 0.63, "vpg": 0.65, "vta": 0.37}
-    for name, value in expected.items():
-        assert figure(log, name) == pytest.approx(value, abs=1e-6)
+    assert figure(log, "vref") == pytest.approx(0.501, abs=1e-6)
+    assert figure(log, "va") == pytest.approx(0.62, abs=1e-6)
+    assert figure(log, "vpg") == pytest.approx(0.70, abs=1e-6)
+    # B above A reads positive, HOLDB below VDD reads positive
+    assert figure(log, "offset_mv") == pytest.approx(0.4, abs=1e-3)
+    assert figure(log, "holdb_mv") == pytest.approx(0.5, abs=1e-3)
 
 
-@pytest.mark.parametrize("drains", [
-    {"p1": 0.30, "p2": 0.40, "ma": 0.50, "mb": 0.45, "mo": 0.70},
-    {"p1": 0.40, "p2": 0.30, "ma": 0.45, "mb": 0.50, "mo": 0.70},
-    {"p1": 0.30, "p2": 0.40, "ma": 0.70, "mb": 0.50, "mo": 0.45},
-    {"p1": 0.30, "p2": 0.40, "ma": 0.45, "mb": 0.70, "mo": 0.50},
+def test_vref_offset_sign_follows_nodes(tmp_path):
+    log = clean(simulate("vref", "bench_vref.sp", tmp_path, osdi=True, v_a=0.6204, v_b=0.62))
+    assert figure(log, "offset_mv") == pytest.approx(-0.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("changes", [
+    {},
+    {"v_nd": 0.40},
+    {"v_n1": 0.40, "v_nd": 0.74},
+    {"v_nb": 0.60, "v_nt": 0.30},
+    {"v_pg": 0.30, "v_no": 0.95},
+    {"v_a": 0.95},
+    {"v_b": 0.95},
 ])
-def test_vref_saturation_margins_take_the_smallest(drains, tmp_path):
-    params = {f"vd_{device}": drain for device, drain in drains.items()}
-    log = clean(simulate("vref", "bench_vref.sp", tmp_path, osdi=True, **params))
-    margins = {device: saturation_margin(log, device, drain) for device, drain in drains.items()}
+def test_vref_saturation_margins(changes, tmp_path):
+    # Each case moves one device near or out of saturation, in strong or in
+    # weak inversion, so every margin and both sides of the pair are read.
+    nets = {**VREF_NETS, **changes}
+    log = clean(simulate("vref", "bench_vref.sp", tmp_path, osdi=True, **changes))
+    for name, value in expected_margins(log, nets).items():
+        assert figure(log, name) == pytest.approx(value, abs=1e-6), name
 
-    pair = min(margins["p1"], margins["p2"])
-    mirror = min(margins["ma"], margins["mb"], margins["mo"])
-    assert figure(log, "sat_pair") == pytest.approx(pair - 0.05, abs=1e-6)
-    assert figure(log, "sat_mirror") == pytest.approx(mirror - 0.05, abs=1e-6)
 
-    tail = saturation_margin(log, "tl", 0.50)
-    load = saturation_margin(log, "l4", 0.60)
-    assert figure(log, "sat_tail") == pytest.approx(tail - 0.05, abs=1e-6)
-    assert figure(log, "sat_load") == pytest.approx(load - 0.05, abs=1e-6)
+def test_vref_pair_takes_the_smaller_side(tmp_path):
+    for changes, side in (({"v_nd": 0.35}, "p1"), ({"v_n1": 0.35}, "p2")):
+        nets = {**VREF_NETS, **changes}
+        log = clean(simulate("vref", "bench_vref.sp", tmp_path, osdi=True, **changes))
+        vth = figure(log, f"vth_{side}")
+        drain = nets["v_nd"] if side == "p1" else nets["v_n1"]
+        gate = nets["v_ta"] if side == "p1" else nets["v_tb"]
+        expected = margin(drain - nets["v_nt"], gate - nets["v_nt"], vth, nets["v_ut"])
+        assert figure(log, "sat_pair") == pytest.approx(expected, abs=1e-6)
+
+
+def test_vref_weak_inversion_floor(tmp_path):
+    # Gate below threshold: the margin is VDS - 4 UT - 50 mV
+    log = clean(simulate("vref", "bench_vref.sp", tmp_path, osdi=True, v_nb=0.0))
+    assert figure(log, "sat_tail") == pytest.approx(0.28 - 4 * 0.025865 - 0.05, abs=1e-6)

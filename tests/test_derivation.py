@@ -2,6 +2,8 @@
 # test_derivation.py    Model reader, Vbe solver, derivation and log parser
 # ==============================================================================
 
+import dataclasses
+import importlib.util
 import math
 import re
 from pathlib import Path
@@ -9,8 +11,9 @@ from pathlib import Path
 import pytest
 
 from indigo_vref import derivation
-from indigo_vref.derivation import (DerivationError, LogError, comparison_deck, derive,
-                                    parse_log, worst_difference)
+from indigo_vref.derivation import (DerivationError, DesignPointError, LogError, comparison_deck,
+                                    core_resistors, derive, parse_log, read_design_point,
+                                    segment_chain, segment_counts, worst_difference)
 from indigo_vref.vbic import (ModelError, ModelFileMissing, ParameterMissing, SectionMissing,
                               evaluate, read_vbic)
 
@@ -157,8 +160,9 @@ def test_derivation_on_ideal_diode():
 
 
 def test_derivation_diode_current_tracks_resistor():
-    hot = derive(ideal_units, lambda t: 1.0 + 1e-3 * (t - 27.0), temps=[-40.0, 27.0, 125.0])
-    cold = derive(ideal_units, flat, temps=[-40.0, 27.0, 125.0])
+    hot = derive(ideal_units, lambda t: 1.0 + 1e-3 * (t - 27.0), 1.35e-6, 0.6,
+                 temps=[-40.0, 27.0, 125.0])
+    cold = derive(ideal_units, flat, 1.35e-6, 0.6, temps=[-40.0, 27.0, 125.0])
     hot_end = [point for point in hot.points if point.temp == 125.0][0]
     flat_end = [point for point in cold.points if point.temp == 125.0][0]
     assert hot_end.diode == pytest.approx(flat_end.diode / 1.098, rel=2e-3)
@@ -168,7 +172,7 @@ def test_derivation_refuses_rising_vbe():
     def reversed_temperature(temp_c, current, units):
         return ideal_units(2.0 * 27.0 - temp_c, current, units)
     with pytest.raises(DerivationError, match="reversed"):
-        derive(reversed_temperature, flat)
+        derive(reversed_temperature, flat, 1.35e-6, 0.6)
 
 
 def test_derivation_refuses_falling_dvbe():
@@ -176,7 +180,7 @@ def test_derivation_refuses_falling_dvbe():
         offset = 0.0 if units == 1 else 0.06 - 1e-4 * (temp_c - 27.0)
         return 0.7 - 2e-3 * (temp_c - 27.0) - offset
     with pytest.raises(DerivationError, match="dVbe"):
-        derive(falling_dvbe, flat)
+        derive(falling_dvbe, flat, 1.35e-6, 0.6)
 
 
 def test_derivation_refuses_local_reversal():
@@ -184,20 +188,20 @@ def test_derivation_refuses_local_reversal():
         bend = 1e-4 * max(0.0, temp_c - 90.0) ** 2
         return ideal_units(temp_c, current, units) + bend
     with pytest.raises(DerivationError, match="Vbe1 rises"):
-        derive(rising_when_hot, flat)
+        derive(rising_when_hot, flat, 1.35e-6, 0.6)
 
     def dvbe_falling_when_cold(temp_c, current, units):
         bend = 2e-5 * max(0.0, -10.0 - temp_c) ** 2 if units > 1 else 0.0
         return ideal_units(temp_c, current, units) - bend
     with pytest.raises(DerivationError, match="dVbe falls"):
-        derive(dvbe_falling_when_cold, flat)
+        derive(dvbe_falling_when_cold, flat, 1.35e-6, 0.6)
 
 
 def test_derivation_refuses_bad_inputs():
     with pytest.raises(DerivationError):
-        derive(ideal_units, flat, current=0.0)
+        derive(ideal_units, flat, current=0.0, tap=0.6)
     with pytest.raises(DerivationError):
-        derive(ideal_units, flat, tap=1.2)
+        derive(ideal_units, flat, current=1.35e-6, tap=1.2)
 
 
 # ------------------------------------------------------------------------------
@@ -218,8 +222,39 @@ def test_kit_rppd_matches_recorded_ngspice():
     assert rppd.factor(125.0) == pytest.approx(1.0 + 98.0 * 170e-6 + 98.0 ** 2 * 0.4e-6)
 
 
+def test_kit_unit_drift_matches_recorded_ngspice():
+    rppd = derivation.read_rppd("typ")
+    # ngspice 45, res_typ, rppd w=1u l=28.29u at -40, 27 and 125 C
+    factor = rppd.unit_factor(1e-6, 28.29e-6)
+    assert rppd.resistance(1e-6, 28.29e-6) == pytest.approx(7338.20, abs=0.1)
+    assert 7338.2 * factor(-40.0) == pytest.approx(7272.93, abs=0.1)
+    assert 7338.2 * factor(125.0) == pytest.approx(7480.70, abs=0.1)
+    # the heads drift less than the body, so a long unit follows the body
+    assert factor(125.0) < rppd.factor(125.0)
+    assert rppd.unit_factor(1e-6, 500e-6)(125.0) == pytest.approx(131156.0 / 128528.5, rel=1e-5)
+
+
+def test_derivation_zero_slope_with_a_steeper_r3():
+    def core(temp_c):
+        return 1.0 + 150e-6 * (temp_c - 27.0)
+
+    def steeper(temp_c):
+        return 1.0 + 170e-6 * (temp_c - 27.0)
+    same = derive(ideal_units, core, 1.5e-6, 0.6)
+    sizing = derive(ideal_units, core, 1.5e-6, 0.6, factor_r3=steeper)
+    # R3 rising faster adds PTAT, so R1 falls to add CTAT
+    assert sizing.r1 < same.r1 * 0.998
+    vref = {point.temp: point.vref for point in sizing.points}
+    assert abs(vref[28.0] - vref[26.0]) / 2.0 < 2e-6
+    wrong = [point.vref for point in derive(ideal_units, core, 1.5e-6, 0.6).points]
+    assert abs(wrong[-1] - wrong[0]) != pytest.approx(abs(vref[125.0] - vref[-40.0]), abs=1e-5)
+
+
 def test_kit_sizing_against_recorded_log():
-    sizing = derivation.size_core("typ", "typ")
+    # the log was recorded at a diode current of 1.35 uA, R0 drifting like its body
+    model = derivation.read_npn13g2("typ")
+    rppd = derivation.read_rppd("typ")
+    sizing = derive(derivation.unit_vbe(model), rppd.factor, 1.35e-6, 0.6)
     assert 6.0 < sizing.r1 / sizing.r0 < 9.0
     temps = [point.temp for point in sizing.table]
     simulated = parse_log(TYP_LOG.read_text(), temps)
@@ -345,52 +380,237 @@ def test_deck_repeats_instances():
 
 
 # ------------------------------------------------------------------------------
-# Core netlist against the derivation
+# Design point
 # ------------------------------------------------------------------------------
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def makefile_arguments():
-    """The arguments of 'make derive', so the test follows the Makefile."""
-    for line in (ROOT / "Makefile").read_text().splitlines():
-        if line.startswith("DERIVE_ARGS"):
-            return line.split("=", 1)[1].split()
-    raise AssertionError("Makefile has no DERIVE_ARGS line")
+def test_design_point_reads_values():
+    point = read_design_point(CASES / "design_point_ok.toml")
+    assert (point.hbt, point.res) == ("wcs", "bcs")
+    assert point.current == pytest.approx(2.5e-6)
+    assert (point.tap, point.r1_scale) == (0.55, 0.93)
+    assert point.width == pytest.approx(2e-6)
+    assert point.length_grid == pytest.approx(5e-9)
+    assert (point.r0_units_max, point.ratio_error) == (6, 0.002)
 
 
-def core_lengths():
-    text = (ROOT / "ip" / "vref_core.spice").read_text()
-    lengths = {}
-    for name in ("XR0", "XR1AT", "XR1AB", "XR1BT", "XR1BB"):
-        match = re.search(rf"^{name}\s.*\brppd\s+w=1u\s+l=([\d.]+)u\s*$", text, re.M)
-        assert match, f"{name} not found as rppd at w=1u in vref_core.spice"
-        lengths[name] = float(match.group(1))
-    return lengths
+def test_design_point_of_the_project():
+    point = read_design_point()
+    assert point == read_design_point(ROOT / "ip" / "design_point.toml")
+    assert 0.0 < point.tap < 1.0 and 0.5 < point.r1_scale < 1.5
 
 
-def test_core_netlist_uses_derived_lengths():
-    options = dict(zip(makefile_arguments()[::2], makefile_arguments()[1::2]))
-    sizing = derivation.size_core(options["--hbt"], "typ", derivation.parse_current(options["--current"]),
-                                  float(options["--tap"]), r1_scale=float(options["--r1-scale"]))
-    drawn = core_lengths()
-    expected = {"XR0": sizing.lengths["R0"], "XR1AT": sizing.lengths["R1 top"],
-                "XR1BT": sizing.lengths["R1 top"], "XR1AB": sizing.lengths["R1 bottom"],
-                "XR1BB": sizing.lengths["R1 bottom"]}
-    for name, length in expected.items():
-        assert drawn[name] == pytest.approx(length * 1e6, abs=0.01), name
+@pytest.mark.parametrize("name, message", [
+    ("design_point_absent.toml", "cannot read"),
+    ("design_point_garbled.toml", "not valid TOML"),
+    ("design_point_missing_key.toml", "lacks 'r1_scale'"),
+    ("design_point_unknown_key.toml", "r1_scal"),
+    ("design_point_bad_values.toml", "current"),
+])
+def test_design_point_refuses_bad_files(name, message):
+    with pytest.raises(DesignPointError, match=message):
+        read_design_point(CASES / name)
+
+
+def test_command_line_reads_design_point(capsys):
+    assert derivation.main(["--design-point", str(CASES / "design_point_missing_key.toml")]) == 1
+    assert "r1_scale" in capsys.readouterr().err
+    assert derivation.main(["--design-point", str(CASES / "design_point_ok.toml"),
+                            "--hbt", "typ", "--res", "typ"]) == 0
+    text = capsys.readouterr().out
+    assert "Id(27 C) = 2.500 uA" in text and "tap = 0.55" in text
+    assert "rppd w = 2 um" in text
+
+
+# ------------------------------------------------------------------------------
+# Segment counts
+# ------------------------------------------------------------------------------
+
+def fixed(ratio):
+    return lambda r0_units: ratio
+
+
+def test_counts_fewest_units_within_tolerance():
+    assert segment_counts(fixed(7.4019), 0.6, 8, 0.005) == (5, 37, 22)
+    assert segment_counts(fixed(7.25), 0.6, 8, 0.005) == (4, 29, 17)
+    assert segment_counts(fixed(2.0), 0.5, 8, 0.005) == (1, 2, 1)
+    # 7.4019 misses 0.5 % at 1 to 4 units of R0
+    assert segment_counts(fixed(7.4019), 0.6, 4, 0.005) == (3, 22, 13)
+    assert segment_counts(fixed(7.4019), 0.6, 8, 0.0001) == (5, 37, 22)
+
+
+def test_counts_follow_the_ratio_of_each_count():
+    # a ratio that moves with the count: 2 units meet it exactly, 1 unit does not
+    ratios = {1: 7.3, 2: 7.5, 3: 7.0}
+    assert segment_counts(ratios.get, 0.6, 3, 0.001) == (2, 15, 9)
+    calls = []
+    segment_counts(lambda units: calls.append(units) or 7.0, 0.6, 8, 0.001)
+    assert calls == [1]
+
+
+def test_counts_tap_rounds_to_nearest_boundary():
+    assert segment_counts(fixed(7.4019), 0.4, 8, 0.005)[2] == 15
+    assert segment_counts(fixed(7.4019), 0.62, 8, 0.005)[2] == 23
+
+
+def test_counts_refuse_bad_inputs():
+    with pytest.raises(DerivationError, match="end of R1"):
+        segment_counts(fixed(2.0), 0.1, 1, 0.005)
+    with pytest.raises(DerivationError):
+        segment_counts(fixed(-1.0), 0.6, 8, 0.005)
+    with pytest.raises(DerivationError):
+        segment_counts(fixed(7.4), 1.0, 8, 0.005)
+
+
+def test_segments_at_the_project_point():
+    point = read_design_point()
+    sizing = derivation.size_core(point)
+    segments = sizing.segments
+    assert abs(segments.ratio_error) < point.ratio_error
+    assert segments.ratio_target == pytest.approx(sizing.r1 * point.r1_scale / sizing.r0)
+    assert abs(segments.tap_error) <= 0.5 / segments.r1_units
+    assert segments.length / point.length_grid == pytest.approx(round(segments.length / point.length_grid))
+    rppd = derivation.read_rppd(point.res)
+    assert segments.unit == pytest.approx(rppd.resistance(point.width, segments.length))
+    assert segments.r0_units * segments.unit == pytest.approx(sizing.r0, rel=point.length_grid / segments.length)
 
 
 def test_r1_scale_moves_only_r1():
-    plain = derivation.size_core("typ", "typ", 1.5e-6, 0.6)
-    scaled = derivation.size_core("typ", "typ", 1.5e-6, 0.6, r1_scale=0.96)
-    assert scaled.lengths["R0"] == pytest.approx(plain.lengths["R0"], rel=1e-9)
-    assert scaled.lengths["R1 top"] < plain.lengths["R1 top"]
-    ratio = (scaled.lengths["R1 top"] + scaled.lengths["R1 bottom"]) / \
-            (plain.lengths["R1 top"] + plain.lengths["R1 bottom"])
-    assert ratio == pytest.approx(0.96, abs=0.002)
+    point = read_design_point()
+    plain = derivation.size_core(dataclasses.replace(point, r1_scale=1.0))
+    scaled = derivation.size_core(dataclasses.replace(point, r1_scale=0.9))
+    assert scaled.r0 == plain.r0
+    # the zero-slope R1 moves only with the head drift of other unit lengths
+    assert scaled.r1 == pytest.approx(plain.r1, rel=0.01)
+    assert scaled.segments.ratio_target == pytest.approx(0.9 * plain.segments.ratio_target, rel=0.01)
+    assert scaled.segments.ratio < plain.segments.ratio
 
 
 def test_r1_scale_out_of_range():
+    point = dataclasses.replace(read_design_point(), r1_scale=2.0)
     with pytest.raises(DerivationError):
-        derivation.size_core("typ", "typ", 1.5e-6, 0.6, r1_scale=2.0)
+        derivation.size_core(point)
+
+
+# ------------------------------------------------------------------------------
+# Core netlist against the derivation
+# ------------------------------------------------------------------------------
+
+def test_segment_chain_names_and_taps():
+    lines = segment_chain("R1A", ["A", "TA", "VSS"], [2, 3], "w=1u l=5u")
+    nets = [line.split()[1:3] for line in lines]
+    assert nets == [["A", "R1A_1"], ["R1A_1", "TA"], ["TA", "R1A_3"], ["R1A_3", "R1A_4"],
+                    ["R1A_4", "VSS"]]
+    assert all(line.split()[3:] == ["VSS", "rppd", "w=1u", "l=5u"] for line in lines)
+
+
+def rppd_segments(text):
+    """(first net, second net, w, l) of every rppd in the vref_core subcircuit."""
+    body = text[text.index(".subckt vref_core A"):text.index(".ends vref_core\n")]
+    segments = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) >= 7 and words[4] == "rppd":
+            assert words[3] == "VSS", line
+            size = dict(word.split("=") for word in words[5:])
+            segments.append((words[1], words[2], size["w"], size["l"]))
+    return segments
+
+
+PORTS = {"A", "B", "E", "TA", "TB", "VSS"}
+
+
+def series_paths(segments):
+    """Sorted (end, end, units) of each series path between named nets."""
+    uses = {}
+    for first, second, _, _ in segments:
+        for net in (first, second):
+            uses[net] = uses.get(net, 0) + 1
+    paths, used = [], set()
+    for index, (first, second, _, _) in enumerate(segments):
+        if index in used or first not in PORTS:
+            continue
+        count, net, step = 0, first, index
+        while True:
+            used.add(step)
+            count += 1
+            ends = segments[step][:2]
+            net = ends[1] if net == ends[0] else ends[0]
+            if net in PORTS:
+                break
+            assert uses[net] == 2, f"net {net} joins {uses[net]} segments"
+            step = next(other for other, item in enumerate(segments)
+                        if other not in used and net in item[:2])
+        paths.append((*sorted((first, net)), count))
+    assert len(used) == len(segments), "segments that reach no named net"
+    return sorted(paths)
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("vref_core_segments",
+                                                  ROOT / "ip" / "vref_core_segments.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_core_netlist_carries_the_derived_segments():
+    sizing = derivation.size_core(read_design_point())
+    segments = sizing.segments
+    text = (ROOT / "ip" / "vref_core.spice").read_text()
+    found = rppd_segments(text)
+    assert len(found) == segments.r0_units + 2 * segments.r1_units
+    width, length = derivation.micro(segments.width), derivation.micro(segments.length)
+    assert {(w, l) for _, _, w, l in found} == {(width, length)}
+
+    expected = [("B", "E", segments.r0_units),
+                ("A", "TA", segments.top_units), ("TA", "VSS", segments.bottom_units),
+                ("B", "TB", segments.top_units), ("TB", "VSS", segments.bottom_units)]
+    assert series_paths(found) == sorted(expected)
+
+
+def test_core_netlist_is_not_stale():
+    generator = load_generator()
+    text = (ROOT / "ip" / "vref_core.spice").read_text()
+    start, stop = generator.written_part(text)
+    expected = generator.generated_part(derivation.size_core(read_design_point()))
+    assert text[start:stop] == expected, "ip/vref_core.spice is stale: run python3 ip/vref_core_segments.py"
+
+
+def test_stale_netlist_is_caught():
+    generator = load_generator()
+    text = (ROOT / "ip" / "vref_core.spice").read_text()
+    sizing = derivation.size_core(read_design_point())
+    start, stop = generator.written_part(text)
+    assert text[start:stop] == generator.generated_part(sizing)
+    other = derivation.size_core(dataclasses.replace(read_design_point(), r1_scale=0.9))
+    assert generator.generated_part(other) != text[start:stop]
+    with pytest.raises(ValueError):
+        generator.written_part(text.replace(generator.END, ""))
+
+
+def test_series_paths_catch_a_missing_unit_or_a_wrong_tap():
+    found = rppd_segments((ROOT / "ip" / "vref_core.spice").read_text())
+    paths = series_paths(found)
+    top = [units for first, second, units in paths if (first, second) == ("A", "TA")][0]
+    shorter = [item for item in found if item[:2] != ("A", "R1A_1")]
+    shorter = [("A", *item[1:]) if item[0] == "R1A_1" else item for item in shorter]
+    assert ("A", "TA", top - 1) in series_paths(shorter)
+    below = f"R1A_{top + 1}"
+    swap = {"TA": below, below: "TA"}
+    moved = [(swap.get(item[0], item[0]), swap.get(item[1], item[1]), *item[2:]) for item in found]
+    assert ("A", "TA", top + 1) in series_paths(moved)
+    with pytest.raises(AssertionError):
+        series_paths([item for item in found if item[0] != "R1A_5"])
+
+
+def test_report_gives_counts_and_errors():
+    sizing = derivation.size_core(read_design_point())
+    text = derivation.report(sizing)
+    segments = sizing.segments
+    assert f"l = {segments.length * 1e6:.2f} um" in text
+    assert re.search(rf"R0\s+{segments.r0_units}\s", text)
+    assert re.search(rf"R1A, R1B\s+{segments.r1_units}\s", text)
+    assert f"error {segments.ratio_error * 100:+.3f} %" in text

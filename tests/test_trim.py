@@ -2,9 +2,7 @@
 # test_trim.py    Trim procedure, sweep error and ngspice readback
 # ==============================================================================
 
-import importlib.util
 import math
-from pathlib import Path
 
 import pytest
 
@@ -12,19 +10,11 @@ from indigo_vref.trim import (TrimError, check_log, nominal_from_mid, pick_code,
                               predicted_error, read_figure, read_temperature, trim,
                               worst_error)
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-
-
-def case(name):
-    return (CASES / name).read_text()
+from support import case, load_module
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_module("trim_bench", "benches/trim.py")
 
 
 # ------------------------------------------------------------------------------
@@ -260,19 +250,10 @@ def test_bench_rejects_aborted_transient():
                       27.0, 1.08, 14)
 
 
-def test_singular_matrix_recovered_by_gmin_stepping_passes():
-    text = case("trim_point_recovered.log")
-    check_log(text)
-    assert read_figure(text, "vref_t4_108") == pytest.approx(0.4982384, abs=1e-9)
-
-
-def test_singular_matrix_without_recovery_fails():
+@pytest.mark.parametrize("name", ["trim_point_recovered_amp.log",
+                                  "trim_point_singular.log"])
+def test_singular_matrix_fails_even_when_recovered(name):
+    # Every run starts from zero by uic, so no operating point is solved and
+    # a singular matrix is always a fault.
     with pytest.raises(TrimError, match="singular matrix"):
-        check_log(case("trim_point_singular.log"))
-
-
-def test_recovery_far_from_the_warning_does_not_count():
-    text = ("Warning: singular matrix:  check node n1\n" + "x = 1\n" * 10 +
-            "Note: Dynamic gmin stepping completed\n")
-    with pytest.raises(TrimError, match="singular matrix"):
-        check_log(text)
+        check_log(case(name))

@@ -99,29 +99,9 @@ FAILURES = re.compile(
     re.IGNORECASE)
 
 
-# A singular matrix at the first operating point, with the supply still at
-# 0 V, leaves the amplifier's inner nodes without a DC path. ngspice's gmin or
-# source stepping then solves it, and the transient starts from that point.
-SINGULAR = re.compile(r"^\s*warning: singular matrix", re.IGNORECASE)
-RECOVERED = re.compile(r"^\s*note: (dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
-RECOVERY_LINES = 6
-
-
 def check_log(text):
-    """Raise on any line of ngspice output that reports a failure.
-
-    A singular-matrix warning passes only when one of the next few lines says
-    that gmin or source stepping completed.
-    """
-    lines = text.splitlines()
-    bad = []
-    for index, line in enumerate(lines):
-        if not FAILURES.search(line):
-            continue
-        if SINGULAR.match(line) and any(RECOVERED.match(after)
-                                        for after in lines[index + 1:index + 1 + RECOVERY_LINES]):
-            continue
-        bad.append(line.strip())
+    """Raise on any line of ngspice output that reports a failure."""
+    bad = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
     if bad:
         raise TrimError("ngspice reported: " + " | ".join(bad[:5]))
 

@@ -6,7 +6,8 @@
 
 .param vdd = 1.2
 
-VSUP  SUP  0    DC {vdd} AC 1
+VSUP  SUP0 0    DC {vdd} AC 1
+VRIP  SUP  SUP0 DC 0 SIN(0 10m 1k 400u)
 RSUP  SUP  VDD  10
 
 * 99k over 1k, bypassed by 1p over 9p

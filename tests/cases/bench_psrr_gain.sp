@@ -6,7 +6,8 @@
 
 .param vdd = 1.2
 
-VSUP  SUP  0   DC {vdd} AC 1
+VSUP  SUP0 0   DC {vdd} AC 1
+VRIP  SUP  SUP0 DC 0 SIN(0 10m 1k 400u)
 RSUP  SUP  VDD 10
 RLD   VDD  0   100k
 EREF  VREF 0   VDD 0 2

@@ -1,27 +1,27 @@
-* bench_vref: stand-in amplifier and mirror devices at set drain voltages
+* bench_vref: nets of the reference at set voltages, with replica devices
 
 * ==============================================================================
-* bench_vref.sp    Saturation readout of devices with known VDS
+* bench_vref.sp    Net voltages and thresholds with known values
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Node voltages and |VDS| of each device
+* Net voltages
 * ------------------------------------------------------------------------------
 
-.param vdd   = 1.2
-.param v_ref = 0.501
-.param v_a   = 0.62
-.param v_b   = 0.63
-.param v_pg  = 0.65
-.param v_ta  = 0.37
-
-.param vd_p1 = 0.30
-.param vd_p2 = 0.40
-.param vd_tl = 0.50
-.param vd_l4 = 0.60
-.param vd_ma = 0.50
-.param vd_mb = 0.45
-.param vd_mo = 0.70
+.param vdd    = 1.2
+.param v_ref  = 0.501
+.param v_a    = 0.62
+.param v_b    = 0.6204
+.param v_pg   = 0.70
+.param v_ta   = 0.37
+.param v_tb   = 0.3702
+.param v_hold = 1.1995
+.param v_nt   = 0.28
+.param v_nd   = 0.74
+.param v_n1   = 0.73
+.param v_nb   = 0.15
+.param v_no   = 0.59
+.param v_ut   = 0.025865
 
 * ------------------------------------------------------------------------------
 * Devices, PSP with its default parameters
@@ -30,60 +30,68 @@
 .model nstub psp103va type=1
 .model pstub psp103va type=-1
 
-.subckt sg13_lv_nmos d g s b
-Nsg13_lv_nmos d g s b nstub w=4u l=1u
+.subckt sg13_lv_nmos d g s b w=1u l=1u
+Nsg13_lv_nmos d g s b nstub w={w} l={l}
 .ends sg13_lv_nmos
 
-.subckt sg13_lv_pmos d g s b
-Nsg13_lv_pmos d g s b pstub w=4u l=1u
+.subckt sg13_lv_pmos d g s b w=1u l=1u
+Nsg13_lv_pmos d g s b pstub w={w} l={l}
 .ends sg13_lv_pmos
 
 * ------------------------------------------------------------------------------
-* Amplifier: pair, tail and load
+* Stand-in of the reference: every probed net held by a source
 * ------------------------------------------------------------------------------
 
-.subckt stub_amp VDD VSS
-XM1  D1  GN  VSS VSS sg13_lv_nmos
-XM2  D2  GN  VSS VSS sg13_lv_nmos
-XMT  DT  GN  VSS VSS sg13_lv_nmos
-XM4  D4  GP  VDD VDD sg13_lv_pmos
-VD1  D1  VSS {vd_p1}
-VD2  D2  VSS {vd_p2}
-VDT  DT  VSS {vd_tl}
-VD4  VDD D4  {vd_l4}
-VGN  GN  VSS 0.6
-VGP  VDD GP  0.6
+.subckt stub_amp VSS
+VNT  NT  VSS {v_nt}
+VND  ND  VSS {v_nd}
+VN1  N1  VSS {v_n1}
+VNB  NB  VSS {v_nb}
 .ends stub_amp
 
-* ------------------------------------------------------------------------------
-* Mirror: legs A, B and OUT
-* ------------------------------------------------------------------------------
-
-.subckt stub_mirror VDD VSS
-XMA  DA  GP  VDD VDD sg13_lv_pmos
-XMB  DB  GP  VDD VDD sg13_lv_pmos
-XMO1 DO  GP  VDD VDD sg13_lv_pmos
-VDA  VDD DA  {vd_ma}
-VDB  VDD DB  {vd_mb}
-VDO  VDD DO  {vd_mo}
-VGP  VDD GP  0.6
+.subckt stub_mirror VSS
+VNO  NO  VSS {v_no}
 .ends stub_mirror
 
-* ------------------------------------------------------------------------------
-* Top
-* ------------------------------------------------------------------------------
-
 .subckt stub_top VDD VSS VREF
-XAMP VDD VSS stub_amp
-XMIR VDD VSS stub_mirror
-VA   A   VSS {v_a}
-VB   B   VSS {v_b}
-VPG  PG  VSS {v_pg}
-VTA  TA  VSS {v_ta}
-VR   VREF VSS {v_ref}
+XAMP  VSS stub_amp
+XMIR  VSS stub_mirror
+VA    A     VSS {v_a}
+VB    B     VSS {v_b}
+VPG   PG    VSS {v_pg}
+VTA   TA    VSS {v_ta}
+VTB   TB    VSS {v_tb}
+VHB   HOLDB VSS {v_hold}
+VR    VREF  VSS {v_ref}
 .ends stub_top
 
 VSUP  VDD 0 {vdd}
+VUT   UT  0 {v_ut}
 XDUT  VDD 0 VREF stub_top
+
+* ------------------------------------------------------------------------------
+* Replicas at the same nets as in the bench
+* ------------------------------------------------------------------------------
+
+VRTA  RTA 0 {v_ta}
+VRTB  RTB 0 {v_tb}
+VRNT  RNT 0 {v_nt}
+VRND  RND 0 {v_nd}
+VRN1  RN1 0 {v_n1}
+VRNB  RNB 0 {v_nb}
+VRPG  RPG 0 {v_pg}
+VRA   RA  0 {v_a}
+VRB   RB  0 {v_b}
+VRNO  RNO 0 {v_no}
+
+XRP1  RND RTA RNT 0   sg13_lv_nmos w=80u l=4u
+XRP2  RN1 RTB RNT 0   sg13_lv_nmos w=80u l=4u
+XRT   RNT RNB 0   0   sg13_lv_nmos w=32u l=8u
+XRL   RN1 RND VDD VDD sg13_lv_pmos w=4u l=4u
+XR6   RPG RN1 VDD VDD sg13_lv_pmos w=4u l=4u
+XR7   RPG RNB 0   0   sg13_lv_nmos w=32u l=8u
+XRMA  RA  RPG VDD VDD sg13_lv_pmos w=22u l=6u
+XRMB  RB  RPG VDD VDD sg13_lv_pmos w=22u l=6u
+XRMO  RNO RPG VDD VDD sg13_lv_pmos w=22u l=6u
 
 .end

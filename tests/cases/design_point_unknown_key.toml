@@ -1,0 +1,15 @@
+# design point with a misspelt key
+
+[core]
+hbt      = "typ"
+res      = "typ"
+current  = "1.5u"
+tap      = 0.6
+r1_scale = 0.96
+r1_scal  = 0.90
+
+[segments]
+width         = "1u"
+length_grid   = "0.01u"
+r0_units_max  = 8
+ratio_error   = 0.005
