@@ -68,7 +68,9 @@ The table below lists every finding and its cover.
      - serious
      - Parallel instances per unit, now nine (R2). No mm_ok=0.
      - vref_trimmed over 20 samples at four corners (runs, worst 1.07 %).
-       ``make mismatch-200``, recorded in section 5.
+       ``make mismatch-200``: worst 1.12 % and 1.15 %, mean 0.40 % and
+       0.42 %, sigma 0.18 % and 0.19 % at typ_1p20V_27C and fs_1p08V_125C
+       (section 5).
    * - DR2
      - Cc of 2 pF puts the loop's unity-gain frequency above the PG pole,
        with 30 deg or less of phase margin.
@@ -338,3 +340,34 @@ start-up settles within 9.4 us.
        bounded by a goal.
      - psrr and stability at five corners with goals on VREF at the
        operating point (runs, 0.500 to 0.505 V).
+
+5. Trimmed error over 200 samples
+=================================
+
+``make mismatch-200`` ran the trim bench on 200 fixed-seed mismatch samples at
+two corners, with vref_core and vref_mirror extracted, on 2026-12-25 at commit
+37377c3. The table below gives the worst, mean and sigma (n - 1) of the
+trimmed error against 0.500 V over -40 to 125 C and 1.08 to 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Worst
+     - Mean
+     - Sigma
+   * - typ_1p20V_27C
+     - 200
+     - 1.121 %
+     - 0.398 %
+     - 0.178 %
+   * - fs_1p08V_125C
+     - 200
+     - 1.146 %
+     - 0.423 %
+     - 0.193 %
+
+Every sample meets the 2 % row. One sample at each corner (sample 169) misses
+the 1 % stretch row. The mean plus three sigma is 0.93 % and 1.00 %, inside
+the 1.60 % of the accuracy budget.
