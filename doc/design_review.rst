@@ -99,7 +99,7 @@ The table below lists every finding and its cover.
      - 2.5 kOhm of base segment below the switches, so off switches sit at
        negative VGS, sized against the gate current of RV4.
      - ladder bench at five corners with goals on leakage and gate current
-       (runs, leakage 0.029 % at the fast corner). The model bench across
+       (runs, leakage 0.037 % at the fast corner). The model bench across
        codes 0 to 31 at 125 C is pending.
    * - DR6
      - The amplifier's offset creates a low-current equilibrium below which
@@ -247,12 +247,12 @@ start-up settles within 9.4 us.
      - At ff, bcs, 125 C, 1.32 V the switches' gate current reached 0.244 %
        of VREF and the steps ran from 0.342 to 0.522 %.
      - serious
-     - 32/0.13 um switches and 2.5 kOhm below them, segments drawn again
-       (note 15).
+     - 40/0.13 um switches and 2.5 kOhm below them, segments drawn again
+       (notes 15 and 24).
      - ladder bench at five corners with goals on the steps (0.33 to
        0.45 %), Ron (10 % of an LSB), gate current and leakage (0.1 %) (runs).
-       ``make ladder`` at this design: steps 0.376 to 0.402 %, gate current
-       0.035 % and leakage 0.029 % at ff 125 C 1.32 V, Ron 24.4 Ohm (8.4 %
+       ``make ladder`` at this design: steps 0.375 to 0.402 %, gate current
+       0.043 % and leakage 0.037 % at ff 125 C 1.32 V, Ron 19.5 Ohm (6.7 %
        of an LSB) at ss -40 C 1.08 V.
    * - RV5
      - PSRR falls to 5 to 12 dB near 200 kHz, where the loop has run out of
@@ -346,7 +346,9 @@ start-up settles within 9.4 us.
 
 ``make mismatch-200`` ran the trim bench on 200 fixed-seed mismatch samples at
 two corners, with vref_core and vref_mirror extracted, on 2026-12-25 at commit
-37377c3. The table below gives the worst, mean and sigma (n - 1) of the
+37377c3. That commit has the 32/0.13 um trim switches of note 15, before the
+widening of note 24, which moves R3 by about 0.03 % and was not run on 200
+samples. The table below gives the worst, mean and sigma (n - 1) of the
 trimmed error against 0.500 V over -40 to 125 C and 1.08 to 1.32 V.
 
 .. list-table::

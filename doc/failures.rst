@@ -312,3 +312,16 @@ Fix: the design is kept. The start-up is guarded by the planted fault
 fault_startup_hold (the HOLDB driver's PMOS source on VSS). With it the
 startup bench ended at 0.88 to 1.09 V with no settle_us at typ, slow, fast
 and fs_1p08V_125C (nominal). fault_startup_drain stands in signoff/pending.
+
+24. Switch Ron above 10 % of an LSB at fs, 1.08 V, 125 C
+========================================================
+
+The first clean-clone run of ``make test`` with the ladder bench in the
+sign-off failed the goal on switch Ron: 11.4 % of an LSB at fs_1p08V_125C,
+where the 32/0.13 um switches of note 15 had been sized at the slow corner
+only.
+
+Fix: 40/0.13 um switches (ng = 5), with each binary segment shortened by
+0.015 um for the lower Ron. The ladder bench gives 9.1 % at fs_1p08V_125C,
+steps of 0.334 to 0.407 % at the five corners, and 0.043 % of gate current
+at the fast corner.

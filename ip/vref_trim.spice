@@ -13,7 +13,7 @@
 * 70 Ohm + 256.9 Ohm/um x l at 27 C (res_typ). The 70 Ohm are the two
 * contact heads, at -950 ppm/K against +170 ppm/K for the body, which is why
 * a short segment is not its drawn ratio. Each binary segment is drawn for
-* 2^k LSB plus the Ron of its switch (about 20 Ohm at 27 C), then set on the
+* 2^k LSB plus the Ron of its switch (about 16 Ohm at 27 C), then set on the
 * 5 nm grid from the steps measured by benches/ladder.sp.
 *
 * The upper base segment alone sets R3nom. A rescale changes its length
@@ -33,26 +33,27 @@ XRT  VREF S5   VSS rppd w=1u l=239.445u
 * ------------------------------------------------------------------------------
 
 * The MSB sits highest, where an off switch has the most negative VGS.
-XR4  S5   S4   VSS rppd w=1u l=16.270u
-XR3  S4   S3   VSS rppd w=1u l=8.040u
-XR2  S3   S2   VSS rppd w=1u l=3.925u
-XR1  S2   S1   VSS rppd w=1u l=1.860u
-XR0  S1   S0   VSS rppd w=1u l=0.830u
+XR4  S5   S4   VSS rppd w=1u l=16.255u
+XR3  S4   S3   VSS rppd w=1u l=8.025u
+XR2  S3   S2   VSS rppd w=1u l=3.910u
+XR1  S2   S1   VSS rppd w=1u l=1.845u
+XR0  S1   S0   VSS rppd w=1u l=0.815u
 
 * ------------------------------------------------------------------------------
 * Switches, on when the bit is 0
 * ------------------------------------------------------------------------------
 
-* 32/0.13 um gives 24 Ohm (8.5 % of an LSB) at ss, 1.08 V, -40 C, the
-* least gate area under 10 % of an LSB. An on switch passes gate tunnelling
-* current into the ladder below it, so the width is held there, and minimum L
-* gives the least gate area for the Ron. At ff, 1.32 V, 125 C the gate
-* current moves R3 by 0.035 % and off-switch leakage by 0.030 %.
-XS4  S5   G4   S4   VSS sg13_lv_nmos w=32u l=0.13u ng=4
-XS3  S4   G3   S3   VSS sg13_lv_nmos w=32u l=0.13u ng=4
-XS2  S3   G2   S2   VSS sg13_lv_nmos w=32u l=0.13u ng=4
-XS1  S2   G1   S1   VSS sg13_lv_nmos w=32u l=0.13u ng=4
-XS0  S1   G0   S0   VSS sg13_lv_nmos w=32u l=0.13u ng=4
+* 40/0.13 um gives 22 Ohm (9.1 % of an LSB) at fs, 1.08 V, 125 C, the
+* highest of the five corners, with the least gate area under 10 % of an
+* LSB. An on switch passes gate tunnelling current into the ladder below it,
+* so the width is held there, and minimum L gives the least gate area for
+* the Ron. At ff, 1.32 V, 125 C the gate current moves R3 by 0.043 % and
+* off-switch leakage by 0.037 %.
+XS4  S5   G4   S4   VSS sg13_lv_nmos w=40u l=0.13u ng=5
+XS3  S4   G3   S3   VSS sg13_lv_nmos w=40u l=0.13u ng=5
+XS2  S3   G2   S2   VSS sg13_lv_nmos w=40u l=0.13u ng=5
+XS1  S2   G1   S1   VSS sg13_lv_nmos w=40u l=0.13u ng=5
+XS0  S1   G0   S0   VSS sg13_lv_nmos w=40u l=0.13u ng=5
 
 * ------------------------------------------------------------------------------
 * Bit inverters

@@ -41,7 +41,7 @@ Each block is one subcircuit in one file under ip/.
 | vref_core | A B TA TB VSS | 3 x 3 units of nine npn13G2 each (81 instances), R0 of 5 and R1A, R1B of 39 equal rppd units (1 x 28.29 um, 7.34 kOhm), taps 23 units above ground; drawn |
 | vref_mirror | VDD VSS PG DA DB DOUT | PMOS 22/6 um legs A and B, two legs for OUT reaching DOUT through 12 kOhm, cap_cmim bypass from PG to VDD; drawn |
 | vref_amp | VDD VSS INP INN OUT HOLDB | two-stage Miller amplifier built of a 32/8 um NMOS unit (bias, tail, four for the sink) and a 4/4 um PMOS unit (load, eight for the second stage), 80/4 um input pair, own rhigh bias, Cc about 7 pF with an rppd nulling resistor, second stage held off while HOLDB is low |
-| vref_trim | VREF VSS VDD TRIM0..TRIM4 | R3 of 68.2 kOhm at code 15.5, binary segments of 1 to 16 LSB (0.39 %) shorted by 32/0.13 um NMOS switches, 2.5 kOhm of base below the switches |
+| vref_trim | VREF VSS VDD TRIM0..TRIM4 | R3 of 68.2 kOhm at code 15.5, binary segments of 1 to 16 LSB (0.39 %) shorted by 40/0.13 um NMOS switches, 2.5 kOhm of base below the switches |
 | vref_startup | VDD VSS PG SENSE HOLDB | one npn13G2 unit sensing node A into a PMOS mirror and rhigh, two inverters that drive HOLDB rail to rail, injection NMOS into PG |
 | indigo_vref | VDD VSS VREF TRIM0..TRIM4 | top cell, with route loads (cparasitic) on the nets between blocks |
 
