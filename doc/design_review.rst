@@ -67,7 +67,7 @@ The table below lists every finding and its cover.
        single instances give about 2.4 % sigma on VREF before trim.
      - serious
      - Parallel instances per unit, now nine (R2). No mm_ok=0.
-     - vref_trimmed over 20 samples at four corners (runs, worst 1.07 %).
+     - vref_trimmed over 20 samples at four corners (runs, worst 1.04 %).
        ``make mismatch-200``: worst 1.12 % and 1.15 %, mean 0.40 % and
        0.42 %, sigma 0.18 % and 0.19 % at typ_1p20V_27C and fs_1p08V_125C
        (section 5).
@@ -122,15 +122,15 @@ The table below lists every finding and its cover.
        steps at a carry.
      - serious
      - Budget re-summed at 3 sigma.
-     - vref_trimmed and the 1 % stretch row (runs, worst 1.07 %, so the
+     - vref_trimmed and the 1 % stretch row (runs, worst 1.04 %, so the
        stretch row is missed at slow_1p08V_m40C sample 11).
    * - DR9
      - R1/R0 from a textbook slope gives 280 ppm/C.
      - serious
      - Sizes from the derivation on the kit's model, with R1 then drawn at
        1.017 of its zero-slope value for the circuit's own slope (RV2).
-     - derivation and tempco at five corners (runs, tempco 4.6 to
-       17.2 ppm/C).
+     - derivation and tempco at five corners (runs, tempco 4.1 to
+       17.6 ppm/C).
    * - DR10
      - Leaving out the Early terms and TNF costs 3 to 4 mV.
      - minor
@@ -166,7 +166,7 @@ The table below lists every finding and its cover.
        with the output leg, now 12 kOhm (RV10), brings its VDS close to the
        core legs'.
      - psrr_1k at five corners from a 1 kHz ripple transient (runs,
-       43.2 dB at the least).
+       43.0 dB at the least).
    * - DR15
      - The start-up pull-up carries 1.85 uA at the fast corner.
      - minor
@@ -196,7 +196,7 @@ The table below lists every finding and its cover.
      - serious
      - Nine instances a unit, which lowers the term to 0.73 % and the sum to
        1.98 %.
-     - vref_trimmed over 20 samples at four corners (runs, worst 1.07 %).
+     - vref_trimmed over 20 samples at four corners (runs, worst 1.04 %).
 
 4. Review of the first circuit
 ==============================
@@ -225,7 +225,7 @@ start-up settles within 9.4 us.
      - Corners fs_1p08V_125C and fs_1p08V_m40C in the limits. A 4/4 um
        load, an 80/4 um pair and N1 held at ND (doc/failures.rst note 11).
      - Every row at the five corners (runs). Pair margin 108 mV at
-       fs_1p08V_125C, vref_trimmed there 0.16 to 0.86 % over 20 samples.
+       fs_1p08V_125C, vref_trimmed there 0.19 to 0.89 % over 20 samples.
    * - RV2
      - The sink ran 6 to 8 times the bias, N1 sat about 100 mV below ND, and
        the offset of 3.4 to 8.4 mV was hidden by R3 and an R1 scale of 0.96.
@@ -298,7 +298,7 @@ start-up settles within 9.4 us.
      - serious
      - The amplifier repairs of RV1 and RV2, and 12 kOhm in series with the
        output leg (note 14).
-     - psrr_1k at five corners (runs, 43.2 dB at fs_1p08V_125C, the least),
+     - psrr_1k at five corners (runs, 43.0 dB at fs_1p08V_125C, the least),
        output-leg margin 229 mV there.
    * - RV11
      - Where the operating point fell back to a transient, the AC figure
@@ -314,7 +314,7 @@ start-up settles within 9.4 us.
      - serious
      - Each of 13 temperatures starts from zero with its own supply ramp,
        and every point must settle.
-     - tempco at five corners (runs, 4.6 to 17.2 ppm/C).
+     - tempco at five corners (runs, 4.1 to 17.6 ppm/C).
    * - RV13
      - The sense npn saturated at fs bcs 1.08 V, against its comment.
      - minor
@@ -339,7 +339,7 @@ start-up settles within 9.4 us.
        its full value, the same at every corner (note 20). VREF there is
        bounded by a goal.
      - psrr and stability at five corners with goals on VREF at the
-       operating point (runs, 0.500 to 0.505 V).
+       operating point (runs, 0.4999 to 0.5052 V).
 
 5. Trimmed error over 200 samples
 =================================

@@ -221,7 +221,9 @@ amplifier's offset drift (note 8). With the offset removed (note 12), the
 tempco bench gave 79 to 100 ppm/C.
 
 Fix: R1 at 1.017 of its zero-slope value (ip/design_point.toml). The tempco
-bench gives 2.7 to 21 ppm/C at the five corners.
+bench gave 2.7 to 21 ppm/C at the five corners on a scratch copy with the
+mirror on its schematic, and 4.1 to 17.6 ppm/C in the sign-off run named in
+the README.
 
 17. Unit segments drift against R3
 ==================================

@@ -49,14 +49,26 @@ While HOLDB is low the amplifier's second stage is off and its own sink, biased 
 
 ## 4. Results
 
-The table below gives the figures of the present design against the specification's limits, from the whole `signoff run` of each configuration that `make test` made in a clean clone on 2026-12-25 at commit RUNCOMMIT. Rows of signoff/indigo_vref.toml are simulated with vref_core and vref_mirror extracted (Magic, capacitance only) and the amplifier, trim ladder and start-up on their schematics. The two rows of vref_core.toml and vref_mirror.toml draw only their own block. Rows with samples give the range over 20 fixed-seed mismatch samples at each corner. The trim bench sweeps temperature and supply itself, so the lock judges it at four corners.
+The table below gives the figures of the present design against the specification's limits, from the whole `signoff run` of each configuration that `make test` made in a clean clone on 2026-12-25 at commit dbc9c22. Rows of signoff/indigo_vref.toml are simulated with vref_core and vref_mirror extracted (Magic, capacitance only) and the amplifier, trim ladder and start-up on their schematics. The two rows of vref_core.toml and vref_mirror.toml take only their own block from its layout, and the derivation row compares the derivation with ngspice on the npn13G2 units alone, with no layout. Rows with samples give the range over 20 fixed-seed mismatch samples at each corner. The trim bench sweeps temperature and supply itself, so the lock judges it at four corners.
 
 | Row (bench) | Limit | typ, 1.20 V, 27 C | slow, 1.08 V, -40 C | fast, 1.32 V, 125 C | fs, 1.08 V, 125 C | fs, 1.08 V, -40 C |
 |---|---|---|---|---|---|---|
-RESULTS
+| VREF before trim, code 16 (vref) | 0.485 to 0.515 V at typ | 0.5027 | - | - | - | - |
+| VREF before trim, code 16 (vref) | 0.480 to 0.525 V | 0.5027 | 0.5052 | 0.5011 | 0.4999 | 0.5013 |
+| Worst error after trim, 20 samples (trim) | at most 2 %, stretch 1 % | 0.15 to 0.81 | 0.23 to 1.04 | 0.15 to 0.85 | 0.19 to 0.89 | - |
+| Box tempco (tempco) | at most 75 ppm/C | 4.1 | 5.7 | 4.1 | 17.6 | 17.6 |
+| Box tempco, core alone drawn (vref_core.toml) | at most 75 ppm/C | 3.8 | 5.3 | 3.9 | 18.1 | 18.1 |
+| PSRR at 1 kHz, ripple transient (psrr) | at least 40 dB | 53.7 | 43.8 | 50.1 | 43.0 | 45.7 |
+| PSRR at 10 MHz (psrr) | at least 25 dB, stretch 35 dB | 53.0 | 52.7 | 53.3 | 52.6 | 51.2 |
+| PSRR at 10 MHz, mirror alone drawn (vref_mirror.toml) | at least 25 dB | 53.0 | 52.7 | 53.3 | 52.6 | 51.2 |
+| Phase margin (stability) | at least 50 deg | 81.2 | 81.1 | 79.7 | 79.4 | 75.8 |
+| Start-up time, 20 samples, worst (startup) | at most 100 us | 4.2 | 8.5 | 2.3 | 2.4 | 4.4 |
+| VREF at the end of every start-up run, 20 samples (startup) | 0.480 to 0.525 V | 0.488 to 0.514 | 0.491 to 0.517 | 0.484 to 0.513 | 0.483 to 0.512 | 0.488 to 0.513 |
+| Supply current (idd) | at most 40 uA at typ | 26.5 | - | - | - | - |
+| Vbe of the derivation against ngspice (derivation) | at most 4 mV | 0.00001 | 0.00002 | 0.00001 | 0.00001 | 0.00001 |
 | Model against transistors (model) | at most 2 mV | not built | not built | not built | not built | not built |
 
-The supply current row holds at the typical corner only. The goals of signoff/indigo_vref.toml bound the saturation margin of every device of the signal path (at least 0, least 86 mV, the tail at fs_1p08V_125C), the offset between the core nodes (within 1 mV, at most 0.74 mV), HOLDB at rest (under 5 mV below VDD), VREF at the operating point of the small-signal benches, and the trim ladder's steps, switch Ron, gate current and leakage. Rows not met, and parts not built, are listed in signoff/pending with their reasons. The stretch row of 1 % after trim is missed by one sample at the slow corner.
+The supply current row holds at the typical corner only. The goals of signoff/indigo_vref.toml bound the saturation margin of every device of the signal path (at least 0, least 86 mV, the tail at fs_1p08V_125C), the offset between the core nodes (within 1 mV, at most 0.74 mV), HOLDB at rest (under 5 mV below VDD), VREF at the operating point of the small-signal benches, and the trim ladder's steps, switch Ron, gate current and leakage. Rows not met, and parts not built, are listed in signoff/pending with their reasons. The stretch row of 1 % after trim is missed by one sample at the slow corner (1.04 %). The PSRR row takes a 1 kHz ripple transient from zero. The AC figure beside it depends on how ngspice reaches the operating point, and that finding stands in signoff/pending.
 
 Runs outside CI are recorded as follows. `make crossings` runs each block's shortest bench at the 40 crossings of process, passives, supply and temperature, and its table is doc/crossings.rst. `make mismatch-200` gives the trimmed error over 200 samples, recorded in doc/design_review.rst section 5. `make ladder` gives the trim ladder's steps at three corners, recorded beside RV4 in the same document.
 
