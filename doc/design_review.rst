@@ -203,7 +203,8 @@ The table below lists every finding and its cover.
 
 The table below lists the findings on the first circuit and their cover. The
 crossing runs of RV1, RV5, RV10 and RV14 are repeated on the present design
-by ``make crossings``, whose table is doc/crossings.rst. At all 40 crossings
+by ``make crossings``, whose table is doc/crossings.rst (vref_core and
+vref_mirror extracted, other blocks schematic, nominal sample). At all 40 crossings
 every printed row is met, every saturation margin is positive (least 44 mV),
 phase margin is 75.5 deg or more, PSRR at 1 kHz 43.1 dB or more, and every
 start-up settles within 9.4 us.
@@ -251,7 +252,8 @@ start-up settles within 9.4 us.
        (notes 15 and 24).
      - ladder bench at five corners with goals on the steps (0.33 to
        0.45 %), Ron (10 % of an LSB), gate current and leakage (0.1 %) (runs).
-       ``make ladder`` at this design: steps 0.375 to 0.402 %, gate current
+       ``make ladder`` (vref_trim schematic) at this design: steps 0.375 to
+       0.402 %, gate current
        0.043 % and leakage 0.037 % at ff 125 C 1.32 V, Ron 19.5 Ohm (6.7 %
        of an LSB) at ss -40 C 1.08 V.
    * - RV5

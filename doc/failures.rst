@@ -4,7 +4,10 @@ Indigo-vref design failures
 
 Each note gives what failed, the run that showed it, the cause and the fix.
 Runs are ``signoff sim signoff/indigo_vref.toml BENCH --corner CORNER`` on the
-schematic unless stated otherwise.
+nominal sample unless stated otherwise. Notes 1 to 16 were run on the
+schematic. From note 17 on, vref_core and vref_mirror are extracted and the
+other blocks are on their schematics. Figures after "Fix" that the README's
+clean-clone run also prints are that run's.
 
 1. Start-up held on at the fast corner
 ======================================
@@ -209,9 +212,10 @@ current into the 15 kOhm below them to move VREF by 0.244 %, and the steps
 ran from 0.342 to 0.522 % (make ladder).
 
 Fix: 32/0.13 um switches (ng = 4) and 2.5 kOhm below them, with the binary
-segments drawn again for about 20 Ohm of Ron. make ladder now gives steps of
-0.378 to 0.404 % and 0.035 % of gate current at the fast corner, and Ron of
-24.4 Ohm (8.4 % of an LSB) at the slow corner.
+segments drawn again for about 20 Ohm of Ron. make ladder (schematic of
+vref_trim) then gave steps of 0.378 to 0.404 % and 0.035 % of gate current at
+the fast corner, and Ron of 24.4 Ohm (8.4 % of an LSB) at the slow corner.
+Note 24 widened the switches again.
 
 16. Slope left after the offset was removed
 ===========================================
@@ -327,3 +331,54 @@ Fix: 40/0.13 um switches (ng = 5), with each binary segment shortened by
 0.015 um for the lower Ron. The ladder bench gives 9.1 % at fs_1p08V_125C,
 steps of 0.334 to 0.407 % at the five corners, and 0.043 % of gate current
 at the fast corner.
+
+25. Extracted core stalled cold with self-heating
+=================================================
+
+The first whole sign-off run with vref_core drawn stopped at
+slow_1p08V_m40C sample 11 in the 1 ms ramp of the startup bench: "The
+temperature limiting function received NaN", then "Timestep too small" in an
+npn13G2 of the core. The extraction cannot carry the schematic's selft=0, so
+the kit's default self-heating was on in all 121 extracted npn13G2, and its
+thermal node fails at zero current and cold.
+
+Fix: ``make extract`` writes the core's extraction with selft=0 on each
+npn13G2 (src/indigo_vref/extraction.py), and both configurations that
+simulate the drawn core take that netlist. The same 12 samples then started
+with settling of 8.3 to 8.5 us.
+
+26. Goals refused bench figures
+===============================
+
+The same run failed every goal on a bench figure (vref.sat_pair and the
+rest): signoff lets a goal bound only the figures of rows, which are named
+spec.ROW.
+
+Fix: each bench figure with a bound of the project's own gets a stretch row
+that records its worst over the corners, and the goal bounds that row's
+figure. The stretch row gates nothing, and the goal gates.
+
+27. Crossing table lost the vref figures
+========================================
+
+The first ``make crossings`` read no figures from 27 of the 40 vref runs,
+because signoff shortens a line of more than about 30 figures ("and 3 more")
+and the vref bench printed every node and threshold it measured.
+
+Fix: the vref bench measures only VREF and takes the other nets at the last
+point without printing them, so it prints 23 figures. The crossings were run
+again whole.
+
+28. Trimmed error above 1 % on one sample
+=========================================
+
+The stretch row of 1 % after trim, met at three corners before the fs
+corners and the repairs (0.86 % at most), is missed by slow_1p08V_m40C
+sample 11 in the README's run (1.04 %), and by one of 200 samples at each
+corner of ``make mismatch-200`` (1.12 % and 1.15 %). The sample's sweep rises
+by 7.3 mV from -40 to 125 C (0.4977 to 0.5052 V at 1.32 V), a PTAT slope
+that one trim at 27 C cannot remove. It is the array and amplifier mismatch
+term of the accuracy budget at its tail.
+
+Not mended. No attempt was made, and the 2 % row holds with at least 0.85 % to spare
+in every sample run. The stretch row stands in signoff/pending.

@@ -104,6 +104,13 @@ def clean(log):
     return log
 
 
+def assert_failed(log, name):
+    """A run that failed reports an error and prints no figure name."""
+    assert errors(log)
+    with pytest.raises(MeasurementError):
+        figure(log, name)
+
+
 # ------------------------------------------------------------------------------
 # Figure reader and deck assembly
 # ------------------------------------------------------------------------------
@@ -203,10 +210,7 @@ def test_tempco_unsettled_point_fails(tmp_path):
 
 
 def test_tempco_short_sweep_fails(tmp_path):
-    log = simulate("tempco", "bench_tempco.sp", tmp_path, tmax=100)
-    assert errors(log)
-    with pytest.raises(MeasurementError):
-        figure(log, "box_ppm")
+    assert_failed(simulate("tempco", "bench_tempco.sp", tmp_path, tmax=100), "box_ppm")
 
 
 # ------------------------------------------------------------------------------
@@ -270,10 +274,7 @@ def test_idd_resistive_load(rload, microamps, tmp_path):
 
 
 def test_idd_short_transient_fails(tmp_path):
-    log = simulate("idd", "bench_idd.sp", tmp_path, tfail="280u")
-    assert errors(log)
-    with pytest.raises(MeasurementError):
-        figure(log, "idd_ua")
+    assert_failed(simulate("idd", "bench_idd.sp", tmp_path, tfail="280u"), "idd_ua")
 
 
 # ------------------------------------------------------------------------------
@@ -410,10 +411,7 @@ def test_startup_stuck_prints_no_settle(final, tmp_path):
 
 
 def test_startup_failed_ramp_fails(tmp_path):
-    log = simulate("startup_ramp", "bench_startup_ramp.sp", tmp_path, fault=1)
-    assert errors(log)
-    with pytest.raises(MeasurementError):
-        figure(log, "ramp1m_end")
+    assert_failed(simulate("startup_ramp", "bench_startup_ramp.sp", tmp_path, fault=1), "ramp1m_end")
 
 
 def test_startup_held_end_values(tmp_path):
@@ -426,10 +424,7 @@ def test_startup_held_end_values(tmp_path):
 
 
 def test_startup_held_failed_run_fails(tmp_path):
-    log = simulate("startup_held", "bench_startup_held.sp", tmp_path, fault=0.3)
-    assert errors(log)
-    with pytest.raises(MeasurementError):
-        figure(log, "ab300_end")
+    assert_failed(simulate("startup_held", "bench_startup_held.sp", tmp_path, fault=0.3), "ab300_end")
 
 
 # ------------------------------------------------------------------------------

@@ -232,24 +232,24 @@ def test_topmetal2_wide_space(tmp_path):
     assert rule.space == 5.0
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_least_space_in_either_order(tmp_path, order):
-    spaces = [0.30, 0.25, 0.40][::order]
+def metal1_pairs(spaces):
+    """Wide Metal1 pairs at the given spaces, one above the other."""
     shapes = []
     for index, space in enumerate(spaces):
         shapes += pair("Metal1", 0.5, 2.0, space, y=index * 5.0)
-    item = spacing(tmp_path / "a.gds", shapes, "M1.e")
+    return shapes
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_space_in_either_order(tmp_path, order):
+    item = spacing(tmp_path / "a.gds", metal1_pairs([0.30, 0.25, 0.40][::order]), "M1.e")
     assert not item.violations
     assert least_space(item) == pytest.approx(0.25, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_violations_worst_first(tmp_path, order):
-    spaces = [0.21, 0.19, 0.30][::order]
-    shapes = []
-    for index, space in enumerate(spaces):
-        shapes += pair("Metal1", 0.5, 2.0, space, y=index * 5.0)
-    item = spacing(tmp_path / "a.gds", shapes, "M1.e")
+    item = spacing(tmp_path / "a.gds", metal1_pairs([0.21, 0.19, 0.30][::order]), "M1.e")
     assert [line.split(" um")[0] for line in item.violations] == ["space 0.190", "space 0.210"]
     assert least_space(item) == pytest.approx(0.19, abs=1e-6)
 
