@@ -10,11 +10,13 @@ VENV     = $(BUILD)/venv
 PYTHON   = $(VENV)/bin/python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CELLS    = vref_core vref_mirror
+MODEL    = $(BUILD)/model/indigo_vref.osdi
+CARD     = $(BUILD)/model/card/indigo_vref_typ.lib
 
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: run derive sim test unit gds extract rules png signoff benches ladder trim-corners \
-        crossings mismatch-200 clean
+.PHONY: run derive sim test unit gds extract model card model-card rules png plots signoff \
+        benches ladder trim-corners crossings mismatch-200 clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -57,6 +59,28 @@ extract: gds
 	python3 src/indigo_vref/extraction.py $(BUILD)/extracted/vref_core.spice \
 	  $(BUILD)/extracted/vref_core_selft0.spice
 
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+model: $(MODEL)
+
+$(MODEL): model/indigo_vref.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# production model card, fitted by the model bench at the typical corner
+card: extract model
+	signoff sim $(CONFIG) model --corner typ_1p20V_27C --samples 0 --out $(BUILD)/model/card
+	python3 -m indigo_vref.model $(BUILD)/model/card/spec/model/typ_1p20V_27C/indigo_vref_fit.lib $(CARD)
+
+model-card: card
+	cp $(CARD) model/indigo_vref_typ.lib
+
+# ------------------------------------------------------------------------------
+# Layout rules and pictures
+# ------------------------------------------------------------------------------
+
 rules: gds $(PYTHON)
 	@for cell in $(CELLS); do \
 	  $(PYTHON) layout/rules.py $(BUILD)/gds/$$cell.gds $$cell || exit 1; \
@@ -68,6 +92,10 @@ png:
 	  $(LAYOUT_PYTHON) layout/draw.py $$cell $(BUILD)/gds/$$cell.gds --png doc/$${cell}_layout.png || exit 1; \
 	done
 
+# datasheet plots from bench runs at the five corners and make mismatch-200
+plots: extract model $(PYTHON)
+	$(PYTHON) doc/plots.py
+
 # ------------------------------------------------------------------------------
 # Tests: unit tests, layout rules, then the sign-off of every configuration
 # ------------------------------------------------------------------------------
@@ -77,7 +105,7 @@ test: unit rules signoff
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract
+signoff: extract model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
@@ -88,15 +116,15 @@ signoff: extract
 # ------------------------------------------------------------------------------
 
 # every bench at the five corners, nominal sample only
-benches: extract
-	@for bench in vref tempco stability psrr idd startup derivation trim ladder; do \
+benches: extract model
+	@for bench in vref tempco stability psrr idd startup derivation trim ladder model; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 \
 	      --out $(BUILD)/benches/$$bench/$$corner || exit 1; \
 	  done; \
 	done
 
-trim-corners: extract
+trim-corners: extract model
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 \
 	    --out $(BUILD)/trim/$$corner || exit 1; \
@@ -104,11 +132,11 @@ trim-corners: extract
 
 # every block's shortest bench at the 40 crossings of the ranges, nominal
 # sample, written to doc/crossings.rst
-crossings: extract
+crossings: extract model
 	python3 benches/crossings.py --jobs 6
 
 # trimmed error over 200 mismatch samples at two corners
-mismatch-200: extract
+mismatch-200: extract model
 	python3 benches/mismatch.py --samples 200
 
 LADDER_DIR     ?= $(BUILD)/ladder

@@ -8,8 +8,8 @@
 * Supply, test current and trim pins
 * ------------------------------------------------------------------------------
 
-VSUP  SUP  0  {vdd}
-RSUP  SUP  VDD 10
+VSUP  SUP  0    {vdd}
+RSUP  SUP  VDD  10
 ITEST 0    VREF 7.5u
 
 VT0   P0   0  0
@@ -44,10 +44,10 @@ let drop4 = vector(32)*0
 * Code sweep
 * ------------------------------------------------------------------------------
 
-* The ladder has no self-biased state, so an operating point at each code
-* is enough. Off-switch leakage counts the channel current ids that bypasses
-* its segment. Gate current of an on switch flows down through the ladder
-* below it and is counted at the switch's lower node.
+* An operating point at each code is enough, because the ladder has no
+* self-biased state. Leakage is the channel current of an off switch, which
+* bypasses its segment. Gate current of an on switch flows down through the
+* ladder below it, so it is counted at the switch's lower node.
 let code = 0
 while code < 32
   let b0 = code - 2*floor(code/2)
@@ -67,8 +67,8 @@ while code < 32
   foreach k 0 1 2 3 4
     let up = $k + 1
     let drop = v(xdut.s$&up) - v(xdut.s$k)
-    let ids = @n.xdut.xs{$k}.nsg13_lv_nmos[ids]
-    let igate = @n.xdut.xs{$k}.nsg13_lv_nmos[igs] + @n.xdut.xs{$k}.nsg13_lv_nmos[igd]
+    let ids = @n.xdut.xswitch{$k}.nsg13_lv_nmos[ids]
+    let igate = @n.xdut.xswitch{$k}.nsg13_lv_nmos[igs] + @n.xdut.xswitch{$k}.nsg13_lv_nmos[igd]
     let leaksum = leaksum + const.b$k*drop*ids/(const.itest - ids)
     let gatesum = gatesum + (1 - const.b$k)*igate*v(xdut.s$k)/const.itest
     let const.drop{$k}[const.code] = drop
@@ -100,8 +100,8 @@ let span_high_pct = 100*(r3[31]/r3mid - 1)
 * Switch Ron
 * ------------------------------------------------------------------------------
 
-* Switch k is read at code 2^k - 1, where the bits below it are set and
-* its source sits highest, against its own segment at code 31.
+* Switch k is read at code 2^k - 1, where its source sits highest, against
+* its own segment at code 31.
 let ron = vector(5)*0
 let code = 1
 foreach k 0 1 2 3 4
@@ -113,6 +113,7 @@ end
 let ron_max_ohm = vecmax(ron)
 let ron_max_lsb_pct = 100*ron_max_ohm/lsb
 
+* leakage and gate current
 let leak_max_pct = vecmax(abs(leak))
 let gate_max_pct = vecmax(abs(gate))
 

@@ -38,6 +38,10 @@ print vref_op
 * AC rejection
 ac dec 20 10 100Meg
 let rejection = -db(v(VREF) / v(VDD))
+* curve for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_ac.txt rejection
 meas ac psrr_1k_ac_db FIND rejection AT=1k
 meas ac psrr_10m_db FIND rejection AT=10Meg
 

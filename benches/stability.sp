@@ -55,6 +55,10 @@ let ti = -(iprobe - 1) / iprobe
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
+* curve for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_ph
 meas ac ugf_hz WHEN loop_db=0 FALL=1
 meas ac ph_ugf FIND loop_ph AT=ugf_hz
 meas ac dc_gain_db FIND loop_db AT=1

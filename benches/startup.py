@@ -14,8 +14,8 @@ from indigo_vref.bench import signoff_files  # noqa: E402
 from indigo_vref.startup import figures, held_needed  # noqa: E402
 from indigo_vref.trim import TrimError, check_log  # noqa: E402
 
-# The supply ramps run in a deck of their own, so that no forcing device is
-# attached while the circuit starts by itself.
+# The supply ramps run in a deck of their own, so that nothing forces the
+# circuit while it starts by itself.
 RAMP_DECK = "startup_ramp"
 HELD_DECK = "startup_held"
 
@@ -60,6 +60,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TrimError, KeyError, OSError) as exc:
-        print(f"startup: {exc}", file=sys.stderr)
+    except (TrimError, KeyError, OSError) as error:
+        print(f"startup: {error}", file=sys.stderr)
         sys.exit(1)

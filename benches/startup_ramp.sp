@@ -19,13 +19,17 @@ XDUT  VDD 0 VREF T0 T1 T2 T3 T4 indigo_vref
 XCL   VREF 0 cap_cmim w=115u l=115u
 
 .control
-save v(VREF) i(VSUP)
+save v(VREF) v(VDD) i(VSUP)
 
 * ------------------------------------------------------------------------------
 * 10 us ramp, then three times the settling limit
 * ------------------------------------------------------------------------------
 
 tran 0.1u 320u uic
+* curve for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata startup_ramp.txt v(VREF) v(VDD)
 meas tran m_end10 AVG v(VREF) FROM=310u TO=320u
 let band = abs(v(VREF) / m_end10 - 1) - 0.01
 meas tran m_settle WHEN band=0 CROSS=LAST

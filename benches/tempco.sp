@@ -31,6 +31,9 @@ set vmax = -1e9
 set vmin = 1e9
 set v27 = 0
 
+* curve for the datasheet plots, one line a point
+echo temp_c vref_v vref_pp_v > tempco_curve.txt
+
 foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   option temp=$celsius
   tran 0.2u 200u uic
@@ -40,6 +43,7 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   let vmove = 1
   meas tran vnow AVG v(VREF) FROM=180u TO=200u
   meas tran vmove PP v(VREF) FROM=180u TO=200u
+  echo $celsius $&vnow $&vmove >> tempco_curve.txt
   if vnow > 0.1 & vmove < 0.5m
     let count = $settled + 1
     set settled = "$&count"
@@ -68,4 +72,5 @@ if points = 13 & vref_27 > 0.1
   let box_ppm = (vref_max - vref_min) / (vref_27 * 165) * 1e6
   print box_ppm
 end
-.endc.end
+.endc
+.end

@@ -12,8 +12,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 from indigo_vref.bench import signoff_files  # noqa: E402
-from indigo_vref.trim import (MID_CODE, TrimError, check_log, read_figure,  # noqa: E402
-                              read_temperature, trim, worst_error)
+from indigo_vref.model import (ModelError, ladder_resistance, model_deck,  # noqa: E402
+                               read_model_card, read_printed)
+from indigo_vref.trim import (LAST_CODE, MID_CODE, TrimError, check_log,  # noqa: E402
+                              predicted_worst, read_figure, read_temperature, trim,
+                              worst_error)
+
+# production model card, fitted at the typical corner
+CARD = ROOT / "model" / "indigo_vref_typ.lib"
+CARD_NAME = "indigo_vref_typ"
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
@@ -162,6 +169,37 @@ def measure(session, name, temp, vdd, code):
 
 
 # ------------------------------------------------------------------------------
+# Prediction from the model
+# ------------------------------------------------------------------------------
+
+def read_card():
+    text = CARD.read_text()
+    parameters = read_model_card(text)
+    steps = [parameters[f"step{bit}"] for bit in range(5)]
+    table = {code: ladder_resistance(code, parameters["r3_code0"], steps)
+             for code in range(LAST_CODE + 1)}
+    return text, table
+
+
+def predict(folder, card, v16, code):
+    """Worst predicted error over the sweep, from the model scaled to the reading."""
+    reference = (TRIM_TEMP, TRIM_VDD, MID_CODE)
+    sweep = [(temp, vdd, code) for temp in TEMPS for vdd in SUPPLIES]
+    text, names = model_deck(card, CARD_NAME, list(dict.fromkeys([reference] + sweep)))
+    deck = folder / "prediction.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True)
+    (folder / "prediction.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped on the model deck (exit {result.returncode})")
+    check_log(result.stdout)
+    check_log(result.stderr)
+    values = {point: read_printed(result.stdout, name) for point, name in names.items()}
+    return predicted_worst(v16, [values[point] for point in sweep], values[reference])
+
+
+# ------------------------------------------------------------------------------
 # Trim and sweep
 # ------------------------------------------------------------------------------
 
@@ -170,6 +208,7 @@ def main():
     print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
           f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}", file=sys.stderr)
 
+    card, table = read_card()
     deck = folder / "trim.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, top=top,
                                 ramp=f"{RAMP:g}", vdd=TRIM_VDD))
@@ -181,7 +220,7 @@ def main():
 
         # measurement at mid code
         v16 = measure(session, "vref_mid", TRIM_TEMP, TRIM_VDD, MID_CODE)
-        result = trim(v16)
+        result = trim(v16, table)
         print(f"picked: V16 = {v16:.6f} V, nominal {result.nominal:.6f} V, code "
               f"{result.code}, predicted error {result.predicted * 100:+.3f} %",
               file=sys.stderr)
@@ -205,13 +244,17 @@ def main():
     temp, vdd = TEMPS[worst // len(SUPPLIES)], SUPPLIES[worst % len(SUPPLIES)]
     print(f"worst point: {temp:g} C, {vdd:g} V, VREF = {values[worst]:.6f} V",
           file=sys.stderr)
+    predicted = predict(folder, card, v16, result.code)
+    print(f"predicted worst error {predicted:.4f} %, measured {error:.4f} %", file=sys.stderr)
     print(f"error_pct = {error:.4f}")
     print(f"code = {result.code}")
+    print(f"predicted_pct = {predicted:.4f}")
+    print(f"prediction_gap_pct = {predicted - error:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, TrimError, KeyError, OSError) as exc:
+    except (BenchError, TrimError, ModelError, KeyError, OSError) as exc:
         print(f"trim: {exc}", file=sys.stderr)
         sys.exit(1)

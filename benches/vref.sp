@@ -1,5 +1,9 @@
 * vref: VREF at mid code from a transient, offset, hold and saturation margins
 
+* ==============================================================================
+* vref.sp    VREF at code 16, offset, hold and margins
+* ==============================================================================
+
 .include ip/vref_core.spice
 .include ip/vref_mirror.spice
 .include ip/vref_amp.spice
@@ -7,17 +11,20 @@
 .include ip/vref_startup.spice
 .include ip/indigo_vref.spice
 
-* supply through its source resistance
-VSUP  SUP 0 PWL(0 0 10u {vdd})
-RSUP  SUP VDD 10
+* ------------------------------------------------------------------------------
+* Supply, code 16 and load
+* ------------------------------------------------------------------------------
+
+VSUP  SUP  0    PWL(0 0 10u {vdd})
+RSUP  SUP  VDD  10
 
 * code 16, driven as from a register
-VT4   P4 0 PWL(0 0 10u {vdd})
-RT4   P4 T4 1k
-RT3   0  T3 1k
-RT2   0  T2 1k
-RT1   0  T1 1k
-RT0   0  T0 1k
+VT4   P4   0    PWL(0 0 10u {vdd})
+RT4   P4   T4   1k
+RT3   0    T3   1k
+RT2   0    T2   1k
+RT1   0    T1   1k
+RT0   0    T0   1k
 
 XDUT  VDD 0 VREF T0 T1 T2 T3 T4 indigo_vref
 XCL   VREF 0 cap_cmim w=115u l=115u
@@ -26,12 +33,10 @@ XCL   VREF 0 cap_cmim w=115u l=115u
 * Threshold replicas
 * ------------------------------------------------------------------------------
 
-* Each replica is the size of a device on the signal path, with its four
-* terminals copied from the nets around that device, so its threshold is the
-* device's own (body effect included) without probing inside a block. Once
-* blocks are drawn their devices are renumbered, but nets keep their labels.
-* Under mismatch a replica draws its own threshold, a few mV from the
-* device's.
+* Each replica copies the size and the four terminal voltages of a device on
+* the signal path, so its threshold includes body effect. Drawn blocks
+* renumber their devices but keep their net labels. Under mismatch a replica
+* draws its own threshold, a few mV from the device's.
 EVDD  RVDD 0 VDD 0 1
 ETA   RTA  0 xdut.TA 0 1
 ETB   RTB  0 xdut.TB 0 1
@@ -54,7 +59,7 @@ XRMA  RA  RPG RVDD RVDD sg13_lv_pmos w=22u l=6u
 XRMB  RB  RPG RVDD RVDD sg13_lv_pmos w=22u l=6u
 XRMO  RNO RPG RVDD RVDD sg13_lv_pmos w=22u l=6u
 
-* thermal voltage at the run's temperature
+* thermal voltage
 BUT   UT 0 V = 8.617333e-5 * (temper + 273.15)
 
 .control
@@ -65,8 +70,6 @@ tran 0.2u 200u uic
 * Nets at the end of the run
 * ------------------------------------------------------------------------------
 
-* Only VREF is measured, and the rest taken at the last point, so that the
-* bench prints its margins and few other figures.
 meas tran vref FIND v(VREF) AT=199u
 let last = length(time) - 1
 let vdd_end = v(VDD)[last]
@@ -99,7 +102,7 @@ let vth_mo = @n.xrmo.nsg13_lv_pmos[vth][last]
 
 * margin = VDS - sqrt(max(VGS - VTH, 0)^2 + (4 UT)^2) - 50 mV, magnitudes
 * for PMOS. The root tends to VGS - VTH in strong inversion and to 4 UT in
-* weak inversion, and lies above both in between.
+* weak inversion.
 let floor2 = (4 * ut)^2
 let vov = vta - vnt - vth_p1
 let m_p1 = vnd - vnt - sqrt(((vov + abs(vov)) / 2)^2 + floor2)

@@ -382,3 +382,66 @@ term of the accuracy budget at its tail.
 
 Not mended. No attempt was made, and the 2 % row holds with at least 0.85 % to spare
 in every sample run. The stretch row stands in signoff/pending.
+
+29. Model off by 0.96 mV at the low supply, cold
+================================================
+
+The first fit of the Verilog-A model missed the transistors by 0.96 mV at
+-40 C, 1.08 V and code 0 (model bench, typ_1p20V_27C), against 0.03 mV at
+1.2 V. The transistors' line sensitivity changes sign over temperature
+(-0.74 mV from 1.08 to 1.32 V at -40 C, +0.91 mV at 125 C), while the model
+gave +0.83 mV at every temperature. The mirror block run showed the cause:
+the output leg's relative VDS slope falls from 3.4 to 2.1 %/V as the supply
+rises at -40 C, because channel-length modulation of the 22/6 um PMOS weakens
+with VSD. Cold, the output leg's VDS differs most from the core legs'
+(VA - VREF is about 0.21 V), so the slope's supply term moves VREF most
+there.
+
+Fix: the model's VDS slope gets a supply term (vds_slope_line, -4.5 %/V² at
+typ), fitted from the same mirror runs. The worst difference fell to 0.36 mV
+at typ and 0.35 to 0.39 mV at the other corners.
+
+30. Singular-matrix warnings in the block runs
+==============================================
+
+The DC block runs of the model bench stopped on "Warning: singular matrix"
+from KLU at the first operating point of some sweeps: the core with the
+start-up's sense attached at 50 to 125 C, and the amplifier's open-loop
+sweep started at -60 mV. gmin stepping then converged, and the node voltages
+agreed with Sparse 1.3's to 1e-10 V. Sparse 1.3 gave the warning at other
+points instead, and rshunt, pivtol and gmin did not remove it.
+
+Fix: the block decks skip the first direct Newton step (option noopiter),
+and let that one warning through while every other ngspice complaint still
+fails the bench. Each sweep must then hold every point from its start to its
+stop, so a point that failed to converge fails the bench. The transistor
+sweep of the whole macro keeps the strict check, and starts from zero by uic
+as before.
+
+31. Two balance points in the core sweep
+========================================
+
+The core run pushes equal currents into A and B and takes the point where
+VB - VA meets the amplifier's offset. Below about 2.5 uA, cold, both nodes
+sit on R1 alone and VB - VA is within microvolts of zero, so the -1 mV probe
+of the offset gain found a second crossing on the falling side (model bench,
+typ_1p20V_27C, before the fix).
+
+Fix: only a crossing where VB - VA rises with the current counts, which is
+the operating point, and the crossing must be unique.
+
+32. Amplifier fault that oscillates
+===================================
+
+The planted fault first doubled the diode side of the first-stage load
+(XM3). At typ_1p20V_27C the reference then never settled: HOLDB dropped to
+0.03 V several times between 150 and 200 us and VREF swung between 0.321 and
+0.397 V, so the vref bench's figures were snapshots of a relaxation. The
+input offset of that slip pulls B below A, which lowers the core current
+until the start-up's sense releases and fires again.
+
+Fix: the fault doubles the output side (XM4) instead, a slip of the same
+kind. It moves VREF at code 16 to 0.671 V at typ and VREF settles. The
+offset of either slip is a current ratio of 2 in weak inversion, about
+22 mV at the taps, against a systematic offset of the design's own under
+1 mV. No offset between those two was run.

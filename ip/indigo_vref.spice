@@ -4,13 +4,20 @@
 
 .subckt indigo_vref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
-XCORE A   B   TA  TB  VSS vref_core
-XMIR  VDD VSS PG  A   B   VREF vref_mirror
-XAMP  VDD VSS TB  TA  PG  HOLDB vref_amp
-XTRIM VREF VSS VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vref_trim
-XSU   VDD VSS PG  A   HOLDB vref_startup
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
 
-* route loads between blocks
+XCORE A    B   TA  TB  VSS vref_core
+XMIR  VDD  VSS PG  A   B   VREF vref_mirror
+XAMP  VDD  VSS TB  TA  PG  HOLDB vref_amp
+XTRIM VREF VSS VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vref_trim
+XSU   VDD  VSS PG  A   HOLDB vref_startup
+
+* ------------------------------------------------------------------------------
+* Route loads between blocks
+* ------------------------------------------------------------------------------
+
 XCPG  PG    VSS cparasitic c=20f
 XCA   A     VSS cparasitic c=10f
 XCB   B     VSS cparasitic c=10f

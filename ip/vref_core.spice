@@ -55,7 +55,7 @@ XUB8 E  VSS vref_core_unit
 * ---- begin of the part written by ip/vref_core_segments.py from ip/design_point.toml
 * Unit segment 7.3382 kOhm at 27 C, res_typ
 
-* R0, 5 units, 36.69 kOhm: 1.5 uA of diode current at 27 C
+* R0, 5 units, 36.69 kOhm for 1.5 uA of diode current at 27 C
 XR0_1     B      R0_1   VSS rppd w=1u l=28.29u
 XR0_2     R0_1   R0_2   VSS rppd w=1u l=28.29u
 XR0_3     R0_2   R0_3   VSS rppd w=1u l=28.29u

@@ -8,9 +8,9 @@
 * Mirror legs, 3.7 uA a unit at 27 C
 * ------------------------------------------------------------------------------
 
-* 22/6 um: 132 um2 a unit holds the legs' mismatch drift over temperature
-* inside the accuracy budget, and L = 6 um sets the output resistance. PG
-* then sits 0.52 to 0.90 V, above the second stage's sink.
+* 22/6 um, an area of 132 um2 for the legs' mismatch drift over temperature
+* and L = 6 um for the output resistance. PG sits 0.52 to 0.90 V, above the
+* second stage's sink.
 XMA  DA   PG VDD VDD sg13_lv_pmos w=22u l=6u
 XMB  DB   PG VDD VDD sg13_lv_pmos w=22u l=6u
 
@@ -18,12 +18,10 @@ XMB  DB   PG VDD VDD sg13_lv_pmos w=22u l=6u
 XMO1 NO   PG VDD VDD sg13_lv_pmos w=22u l=6u
 XMO2 NO   PG VDD VDD sg13_lv_pmos w=22u l=6u
 
-* The output leg's drain is lifted by 12 kOhm above VREF, towards the core
-* legs' drains, so that the three legs' gds/I track and the supply reaches
-* VREF less at low frequency. More lift leaves the output leg near triode at
-* 1.08 V and 125 C, where node A is lowest, and less lift loses the cold
-* match. PSRR at 1 kHz of the worst corner peaks near 12 kOhm (36 dB at
-* 32 kOhm, 40.2 dB without the resistor).
+* 12 kOhm lifts the output drain above VREF towards the core legs' drains, so
+* the three legs' gds/I track. PSRR at 1 kHz peaks near this value. More lift
+* leaves the output leg near triode at 1.08 V and 125 C, less loses the cold
+* match.
 XRX  NO   DOUT VSS rppd w=1u l=46.5u
 
 * ------------------------------------------------------------------------------

@@ -4,12 +4,14 @@
 
 .subckt vref_startup VDD VSS PG SENSE HOLDB
 
-* Sense on node A with one unit of the core's own npn13G2, so the trip tracks
-* node A over process and temperature. Hot, the collector sits above the base.
-* Cold at 1.08 V it falls up to 0.15 V below the base, too little to forward
-* the base-collector junction at -40 C, so the base current stays at its beta
-* value. That current, 0.7 to 3 nA for the unit, leaves node A's leg (under
-* 0.08 % of it) and is trimmed out with the rest of the leg's error.
+* ------------------------------------------------------------------------------
+* Sense
+* ------------------------------------------------------------------------------
+
+* one unit of the core's npn13G2 on node A, so the trip tracks node A over
+* process and temperature. Cold at 1.08 V the collector falls up to 0.15 V
+* below the base, too little to forward the junction. The base current (0.7
+* to 3 nA, under 0.08 % of the leg) is trimmed out with the leg's error.
 XQS1  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
 XQS2  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
 XQS3  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
@@ -20,16 +22,18 @@ XQS7  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
 XQS8  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
 XQS9  QC SENSE VSS VSS npn13G2 Nx=1 selft=0
 
-* mirror, 1:2, into the release node REL. W/L = 2 keeps the diode's VSG low,
-* which is the collector's headroom.
+* mirror 1:2 into REL, W/L = 2 for a low VSG, the collector's headroom
 XMPD  QC   QC  VDD VDD sg13_lv_pmos w=8u l=4u
 XMPO1 REL  QC  VDD VDD sg13_lv_pmos w=8u l=4u
 XMPO2 REL  QC  VDD VDD sg13_lv_pmos w=8u l=4u
 
-* Pull-down, 1 MOhm. REL crosses mid-supply near 0.25 uA of sense current,
-* a fraction of the running value, so the trip sits below the running node A
-* and far above the low-current equilibrium.
+* 1 MOhm pull-down. REL crosses mid-supply near 0.25 uA of sense current, so
+* the trip sits below the running node A and far above the low-current state.
 XRD   REL  VSS VSS rhigh w=0.5u l=340u
+
+* ------------------------------------------------------------------------------
+* Release and injection
+* ------------------------------------------------------------------------------
 
 * SU, high while the core is off. Long L limits the crossing current while
 * REL moves slowly.

@@ -22,11 +22,11 @@ LAYERS = {
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopMetal1": (126, 0), "pSD": (14, 0), "EXTBlock": (111, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+METALS         = ["Metal1", "Metal2", "Metal3", "Metal4"]
 LABEL_DATATYPE = 25
-VIA = 0.19
-PAD = 0.5           # metal landing of every via, square
-WIRE = 0.5
+VIA            = 0.19
+PAD            = 0.5        # metal landing of every via, square
+WIRE           = 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -332,8 +332,7 @@ def draw_core(layout):
         canvas.wire("Metal1", x, head["bottom"], x, bottom + TAP_W / 2)
         canvas.wire("Metal1", x, head["top"], side_x, head["top"])
 
-    # Substrate ring and tie strips (ptap1 strips, apart at the corners) joined
-    # on Metal1, with the emitter rails landed on the ring's sides
+    # Substrate ring and tie strips, emitter rails landed on the ring's sides
     inner_w = right - left - 2 * TAP_W
     inner_h = top_edge - bottom - 2 * TAP_W
     horizontal = pcell(layout, "ptap1", w=f"{inner_w - 2 * TAP_CORNER:.3f}u", l=f"{TAP_W:g}u")
@@ -363,7 +362,6 @@ SERIES_L         = 46.5     # um, 0 leaves the resistor out and joins NO to DOUT
 CBYP_SIDE        = 36.0     # um, cap_cmim from PG to VDD
 
 # placement
-
 ACTIV_GAP   = 1.0     # um between the fingers' diffusions
 STRIP_W     = 0.3     # Metal1 from a source or drain down to its bus
 BUS_W       = 0.6     # Metal2 buses below the row
@@ -450,8 +448,8 @@ def draw_mirror(layout):
             box("Metal1", x + strip_x[0] - 0.08, height - 0.3,
                 x + strip_x[1] + 0.08, gate_y + GATE_BUS_W / 2)
 
-    # PG bus over the gate heads
-    # Metal2 carries PG over the right dummy, whose gate head is VDD on Metal1
+    # PG bus over the gate heads, on Metal2 past the right dummy, whose gate
+    # head is VDD on Metal1
     first = pitch + poly.left
     last = (len(order) - 2) * pitch + poly.right
     box("Metal1", first, gate_y - GATE_BUS_W / 2, last, gate_y + GATE_BUS_W / 2)

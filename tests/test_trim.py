@@ -257,3 +257,77 @@ def test_singular_matrix_fails_even_when_recovered(name):
     # a singular matrix is always a fault.
     with pytest.raises(TrimError, match="singular matrix"):
         check_log(case(name))
+
+
+# ------------------------------------------------------------------------------
+# Code from a step table, and the predicted worst error
+# ------------------------------------------------------------------------------
+
+from indigo_vref.trim import (ladder_ratio, pick_code_from_table,  # noqa: E402
+                              predicted_worst)
+
+
+def real_table(step=0.00387):
+    """A ladder whose steps are 0.387 % of R3 at code 16, not the ideal 0.389 %."""
+    return {code: 1.0 + step * (code - 16) for code in range(32)}
+
+
+def test_table_of_the_ideal_law_picks_as_the_law_does():
+    ideal = {code: ladder_ratio(code) for code in range(32)}
+    for reading in (0.4731, 0.490, 0.50098, 0.5011, 0.512, 0.5289):
+        assert trim(reading, ideal).code == trim(reading).code
+        assert trim(reading, ideal).predicted == pytest.approx(trim(reading).predicted, abs=1e-12)
+
+
+def test_table_sets_the_code_and_its_residual():
+    # 0.5 / 0.510 = 0.98039, which the 0.387 % steps reach best at code 11:
+    # 1 - 5 x 0.00387 = 0.98065, so 0.510 x 0.98065 = 0.50013 V.
+    result = trim(0.510, real_table())
+    assert result.code == 11
+    assert result.predicted == pytest.approx(0.510 * 0.98065 / 0.5 - 1.0, abs=1e-9)
+
+
+def test_table_picks_the_other_way_for_a_low_reading():
+    result = trim(0.490, real_table())
+    assert result.code == 21
+    assert result.predicted == pytest.approx(0.490 * (1 + 5 * 0.00387) / 0.5 - 1.0, abs=1e-9)
+
+
+def test_table_tie_goes_to_the_higher_code():
+    table = {code: 1.0 + 0.004 * (code - 16) for code in range(32)}
+    # halfway between codes 17 and 18
+    reading = 0.5 / (1.0 + 0.004 * 1.5)
+    assert pick_code_from_table(reading, table) == 18
+
+
+def test_table_must_be_whole_and_sane():
+    table = real_table()
+    del table[7]
+    with pytest.raises(TrimError):
+        trim(0.5, table)
+    table = real_table()
+    table[3] = float("nan")
+    with pytest.raises(TrimError):
+        trim(0.5, table)
+
+
+def test_predicted_worst_scales_the_model_to_the_reading():
+    # The reading is 1 % above the model at the trim point, so each model
+    # value is lifted by 1 %: 0.497 x 1.01 = 0.50197 and 0.503 x 1.01 = 0.50803.
+    worst = predicted_worst(0.505, [0.497, 0.503], 0.500)
+    assert worst == pytest.approx(1.606, abs=1e-9)
+    assert predicted_worst(0.505, [0.503, 0.497], 0.500) == pytest.approx(worst)
+
+
+def test_predicted_worst_low_side_in_both_orders():
+    assert predicted_worst(0.500, [0.4940, 0.5020], 0.500) == pytest.approx(1.2)
+    assert predicted_worst(0.500, [0.5020, 0.4940], 0.500) == pytest.approx(1.2)
+
+
+def test_predicted_worst_rejects_bad_input():
+    with pytest.raises(TrimError):
+        predicted_worst(0.5, [], 0.5)
+    with pytest.raises(TrimError):
+        predicted_worst(0.5, [0.5, None], 0.5)
+    with pytest.raises(TrimError):
+        predicted_worst(0.5, [0.5], 0.0)

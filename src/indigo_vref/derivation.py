@@ -21,12 +21,12 @@ from indigo_vref.vbic import (ModelCard, ModelError, ParameterMissing, read_sect
 # ------------------------------------------------------------------------------
 
 UNIT_DEVICES = 9            # npn13G2 instances (Nx = 1) in one array unit
-RATIO = 8                   # node-B units per node-A unit
-VREF_TARGET = 0.500         # V at the ladder's nominal point (code 15.5)
+RATIO        = 8            # node-B units per node-A unit
+VREF_TARGET  = 0.500        # V at the ladder's nominal point (code 15.5)
 NOMINAL_TEMP = 27.0
-TEMP_LOW = -40.0
-TEMP_HIGH = 125.0
-WIDTH = 1e-6                # rppd width at which lengths are reported
+TEMP_LOW     = -40.0
+TEMP_HIGH    = 125.0
+WIDTH        = 1e-6         # rppd width at which lengths are reported
 
 DESIGN_POINT = Path(__file__).resolve().parents[2] / "ip" / "design_point.toml"
 
@@ -170,11 +170,7 @@ class RppdModel:
         return 1.0 + dt * (self.tc1 + dt * self.tc2)
 
     def unit_factor(self, width, length):
-        """Resistance of one segment relative to 27 C, its heads included.
-
-        The head resistance rc has a coefficient of its own (tc1rc), so a short
-        segment drifts less than the body.
-        """
+        """Resistance of one segment relative to 27 C, heads (tc1rc) included."""
         card = self.card(width, length)
         heads = 2.0 * card.get("rc", 0.0)
         tc_heads = card.get("tc1rc", 0.0)
@@ -244,7 +240,7 @@ class Sizing:
 
 
 def unit_vbe(model):
-    """Vbe of `units` array units at a node current, from a VBIC model."""
+    """vbe(temp_c, current, units) of array units from a VBIC model."""
     def vbe(temp_c, current, units):
         return model.vbe(temp_c, current, UNIT_DEVICES * units)
     return vbe
@@ -419,10 +415,8 @@ def segment_counts(ratio_of, tap, r0_units_max, tolerance):
 def size_core(point, hbt=None, res=None, models=None):
     """The derived sizes at a design point, with R1 drawn at its r1_scale.
 
-    hbt and res replace the design point's sections (the derivation bench runs
-    at each corner's). The scale carries slopes that the core alone does not
-    have, such as the amplifier's offset drift and the output leg's VDS,
-    measured on the whole circuit.
+    hbt and res replace the design point's sections, as the derivation bench
+    does at each corner.
     """
     if not 0.5 < point.r1_scale < 1.5:
         raise DerivationError(f"R1 scale {point.r1_scale:g} is not between 0.5 and 1.5")
@@ -432,8 +426,8 @@ def size_core(point, hbt=None, res=None, models=None):
     rppd = read_rppd(res, models)
     r0 = zero_slope(vbe, rppd.factor, point.current)[0]
 
-    # R0 and R1 drift with their units, heads included, and R3 like a long
-    # resistor, so the derived ratio depends on the unit length.
+    # R0 and R1 drift with their heads, R3 like a long resistor, so the
+    # derived ratio depends on the unit length.
     def unit_length(r0_units):
         exact = rppd.length(point.width, r0 / r0_units)
         length = round(exact / point.length_grid) * point.length_grid
@@ -490,7 +484,7 @@ def core_resistors(sizing):
     unit = segments.unit / 1e3
     lines = [f"* Unit segment {segments.unit / 1e3:.4f} kOhm at 27 C, res_{sizing.res}",
              "",
-             f"* R0, {segments.r0_units} units, {segments.r0_units * unit:.2f} kOhm: "
+             f"* R0, {segments.r0_units} units, {segments.r0_units * unit:.2f} kOhm for "
              f"{sizing.current * 1e6:g} uA of diode current at 27 C"]
     lines += segment_chain("R0", ["B", "E"], [segments.r0_units], size)
     for name, top, tap in (("R1A", "A", "TA"), ("R1B", "B", "TB")):

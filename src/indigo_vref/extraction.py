@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-# An npn13G2 instance line of the extracted netlist: X, four nodes, the model
+# npn13G2 instance line, four nodes
 NPN = re.compile(r"^(X\S+(?:\s+\S+){4}\s+npn13g2\b)(.*)$", re.IGNORECASE)
 
 
@@ -15,12 +15,10 @@ class ExtractionError(ValueError):
 
 
 def without_self_heating(text):
-    """The netlist with selft=0 on every npn13G2 instance.
+    """The netlist with selft=0 on every npn13G2 instance, and their count.
 
-    The schematic sets selft=0 on every npn13G2, because at the microwatts of
-    the core the rise is under 0.1 K and the thermal node stalls the solver
-    cold. The layout cannot carry an instance parameter, so the extraction
-    falls back to the kit's default of 1.
+    A layout cannot carry the schematic's selft=0, so the extraction falls
+    back to the kit's default of 1, which stalls the solver cold.
     """
     lines = text.splitlines()
     count = 0

@@ -15,9 +15,7 @@ import klayout.db as db
 # Kit layers, by their names in the kit's layer properties
 # ------------------------------------------------------------------------------
 
-# GDS numbers in the kit: Activ 1/0, pSD 14/0, nSD.block 7/21, NWell 31/0,
-# PWell.block 46/21, Cont 6/0, Metal1 8/0, Metal2 10/0, Metal3 30/0, Metal4 50/0,
-# Metal5 67/0, TopMetal2 134/0. The numbers are read from the file, never assumed.
+# GDS numbers are read from the layer properties, never assumed.
 LAYER_NAMES = {
     "activ":       "Activ.drawing",
     "psd":         "pSD.drawing",
@@ -38,6 +36,7 @@ LAYER_NAMES = {
 # ------------------------------------------------------------------------------
 
 TIE_REACH = 20.0     # um, LU.b
+
 
 @dataclass(frozen=True)
 class SpacingRule:
@@ -62,11 +61,11 @@ SPACING_RULES = (
     SpacingRule("TM2.bR", "TopMetal2", 5.0,  50.0, 5.0),
 )
 
-# The least space is searched up to this multiple of the rule, for the summary.
+# least space searched up to this multiple of the rule, for the summary
 SEARCH_FACTOR = 2.0
 
-# Circle for the tie reach. Its vertices lie on the radius, so the reach is
-# never overstated, and it holds a vertex on each axis.
+# Polygon for the tie reach. Its vertices lie on the radius, so the reach is
+# never overstated.
 CIRCLE_POINTS = 128
 
 
@@ -149,12 +148,10 @@ def region(layout, cell, number):
 # ------------------------------------------------------------------------------
 
 def substrate_parts(layout, cell, numbers):
-    """N+ Activ and substrate ties, with the kit's DRC deck definitions.
+    """N+ Activ and substrate ties in the substrate, as the kit's DRC deck has them.
 
-    N+ is Activ not covered by pSD or nSD.block. It counts where it lies in the
-    substrate, which is outside NWell and PWell.block. A tie is P+ Activ (Activ
-    and pSD) in the substrate that carries a contact, as in ptap1. The kit's
-    deck takes P+ Activ without asking for a contact, so this is the stricter.
+    Note that a tie must also carry a contact, as in ptap1, which the kit's
+    deck does not ask for.
     """
     activ = region(layout, cell, numbers["activ"])
     psd = region(layout, cell, numbers["psd"])

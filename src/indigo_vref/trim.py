@@ -64,10 +64,53 @@ def predicted_error(nominal, code):
     return checked_voltage(nominal, "nominal VREF") * ladder_ratio(code) / TARGET - 1.0
 
 
-def trim(v16):
-    nominal = nominal_from_mid(v16)
-    code = pick_code(nominal)
-    return Trim(float(v16), nominal, code, predicted_error(nominal, code))
+def checked_table(table):
+    """A step table, R3 or any quantity proportional to it, for every code."""
+    missing = [code for code in range(LAST_CODE + 1) if code not in table]
+    if missing:
+        raise TrimError(f"step table lacks codes {missing[:5]}")
+    for code in range(LAST_CODE + 1):
+        checked_voltage(table[code], f"step table entry {code}")
+    return table
+
+
+def pick_code_from_table(v16, table):
+    """Code whose VREF, scaled from code 16 by the table, lies nearest TARGET.
+
+    A tie goes to the higher code, as the rounding of pick_code does; the
+    12-digit rounding keeps float noise from breaking a tie.
+    """
+    v16 = checked_voltage(v16, "VREF at code 16")
+    table = checked_table(table)
+    errors = {code: v16 * table[code] / table[MID_CODE] - TARGET
+              for code in range(LAST_CODE + 1)}
+    return min(errors, key=lambda code: (round(abs(errors[code]), 12), -code))
+
+
+def trim(v16, table=None):
+    """Code and predicted error at the trim point, by the ideal law or a step table."""
+    if table is None:
+        nominal = nominal_from_mid(v16)
+        code = pick_code(nominal)
+        return Trim(float(v16), nominal, code, predicted_error(nominal, code))
+    code = pick_code_from_table(v16, table)
+    centre = 0.5 * (table[15] + table[16])
+    return Trim(float(v16), v16 * centre / table[MID_CODE], code,
+                v16 * table[code] / table[MID_CODE] / TARGET - 1.0)
+
+
+def predicted_worst(v16, model_values, reference):
+    """Worst predicted |VREF/0.500 - 1| in percent over a sweep.
+
+    Each point is the measured VREF at code 16 scaled by the model's VREF at
+    that point over the model's VREF at the measurement point, code 16.
+    """
+    v16 = checked_voltage(v16, "VREF at code 16")
+    reference = checked_voltage(reference, "model VREF at the trim point")
+    if not model_values:
+        raise TrimError("no model values in the sweep")
+    return max(error_pct(v16 * checked_voltage(value, "model VREF") / reference)
+               for value in model_values)
 
 
 # ------------------------------------------------------------------------------

@@ -378,11 +378,11 @@ class ModelCard:
 # VBIC parameters
 # ------------------------------------------------------------------------------
 
-# Constants of the ngspice VBIC code, kept as it has them so that Vt agrees
+# ngspice's own VBIC constants, so that Vt agrees with the simulator
 BOLTZMANN = 1.380662e-23
-CHARGE = 1.602189e-19
-KELVIN = 273.15
-GMIN = 1e-12
+CHARGE    = 1.602189e-19
+KELVIN    = 273.15
+GMIN      = 1e-12
 
 REQUIRED = ("is", "nf", "tnf", "ibei", "nei", "iben", "nen", "ikf", "vef", "ver",
             "pe", "me", "aje", "fc", "ea", "eaie", "eane", "xis", "xii", "xin",
@@ -569,8 +569,8 @@ class VbicModel:
             vrbi_new = inner_base * state.rbi / qb
             vrbx = (inner_base + ibex) * state.rbx
             collector = transfer - ibc
-            # The collector resistance is taken as ohmic: the quasi-saturation terms of
-            # RCI are far below a microvolt at these currents.
+            # RCI is taken as ohmic, because its quasi-saturation terms are far
+            # below a microvolt at these currents.
             vbci_new = collector * (state.rcx + state.rci) - vrbx - vrbi_new
             node_new = vbei + emitter * state.re + vrbx + vrbi_new
             settled = (abs(vbci_new - vbci) < 1e-13 and abs(vrbi_new - vrbi) < 1e-13

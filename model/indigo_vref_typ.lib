@@ -1,0 +1,39 @@
+* indigo_vref_typ.lib    Verilog-A model card, typical corner
+* Written by make model-card from the model bench at typ_1p20V_27C;
+* do not edit.
+.model indigo_vref_typ indigo_vref
++ vbe            = 0.6178575006
++ vgap           = 0.9798196407
++ xti            = 3.262007432
++ ndvbe          = 1.022764724
++ ndvbe_tc       = 0.0001720485359
++ r1             = 286189.9739
++ r0             = 36691.02229
++ r_tc1          = 0.0001593162199
++ r_tc2          = 3.961843641e-07
++ offset         = 0.0002409800741
++ offset_tc1     = 1.088492543e-06
++ offset_tc2     = 2.353741162e-09
++ offset_line    = 0.0002698346949
++ tap            = 0.5897435897
++ offset_gain    = 1.263303009
++ mirror         = 1.995895877
++ mirror_tc1     = 1.50906956e-06
++ mirror_tc2     = 4.369016702e-08
++ line           = 0.003557115681
++ vds_slope      = 0.02307234217
++ vds_slope_tc   = -5.137557358e-05
++ vds_slope_tc2  = 1.668531583e-07
++ vds_slope_line = -0.04546481664
++ r3_code0       = 64165.99848
++ step0          = 264.603909
++ step1          = 529.001333
++ step2          = 1059.4762
++ step3          = 2116.544482
++ step4          = 4230.197704
++ r3_tc1         = 0.000162203788
++ r3_tc2         = 3.918305954e-07
++ switch_tc1     = 0.09574064609
++ switch_tc2     = 0.0001641930443
++ switch_line    = -15.05427573
++ idd_rest       = 1.181769015e-05
