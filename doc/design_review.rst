@@ -99,8 +99,9 @@ The table below lists every finding and its cover.
      - 2.5 kOhm of base segment below the switches, so off switches sit at
        negative VGS, sized against the gate current of RV4.
      - ladder bench at five corners with goals on leakage and gate current
-       (runs, leakage 0.037 % at the fast corner). The model bench across
-       codes 0 to 31 at 125 C is pending.
+       (runs, leakage 0.037 % at the fast corner), and the model bench at
+       codes 0, 8, 16, 24 and 31 from -40 to 125 C (runs, within 0.39 mV of
+       the transistors).
    * - DR6
      - The amplifier's offset creates a low-current equilibrium below which
        a release leaves VREF stuck near 0.28 V.
@@ -116,7 +117,9 @@ The table below lists every finding and its cover.
      - serious
      - The circuit fault that moves a model figure is the amplifier's
        first-stage load drawn 2:1.
-     - The [[fault]] entry on vref_untrimmed_typ is pending.
+     - fault_amp_load fails vref_untrimmed_typ, and fault_amp_load_model
+       moves the model's fitted offset to 22.5 mV, past the row and goal
+       model_offset (runs).
    * - DR8
      - The accuracy table missed the drift of mirror mismatch and the larger
        steps at a carry.
@@ -144,7 +147,9 @@ The table below lists every finding and its cover.
      - Long L on the mirror, and a 12 kOhm resistor in series with the
        output leg that lifts its drain towards node A. R1 is set on the
        circuit to cancel the remaining slope.
-     - tempco (runs). model_agreement is pending.
+     - tempco (runs), and model_agreement, whose model carries the output
+       leg's VDS slope with its temperature and supply terms (runs, at most
+       0.39 mV).
    * - DR12
      - Drawing the core would remove every route load in the top.
      - minor
@@ -348,10 +353,10 @@ start-up settles within 9.4 us.
 
 ``make mismatch-200`` ran the trim bench on 200 fixed-seed mismatch samples at
 two corners, with vref_core and vref_mirror extracted, on 2026-12-25 at commit
-37377c3. That commit has the 32/0.13 um trim switches of note 15, before the
-widening of note 24, which moves R3 by about 0.03 % and was not run on 200
-samples. The table below gives the worst, mean and sigma (n - 1) of the
-trimmed error against 0.500 V over -40 to 125 C and 1.08 to 1.32 V.
+d9dbcd7, where the procedure picks its code from the model card's step table.
+The table below gives the worst, mean and sigma (n - 1) of the trimmed error
+against 0.500 V over -40 to 125 C and 1.08 to 1.32 V, and the worst
+difference between the predicted and the measured worst error.
 
 .. list-table::
    :header-rows: 1
@@ -361,17 +366,24 @@ trimmed error against 0.500 V over -40 to 125 C and 1.08 to 1.32 V.
      - Worst
      - Mean
      - Sigma
+     - Prediction less measurement
    * - typ_1p20V_27C
      - 200
-     - 1.121 %
-     - 0.398 %
-     - 0.178 %
+     - 0.846 %
+     - 0.395 %
+     - 0.174 %
+     - -0.66 to 0.11 %
    * - fs_1p08V_125C
      - 200
-     - 1.146 %
-     - 0.423 %
-     - 0.193 %
+     - 1.179 %
+     - 0.422 %
+     - 0.201 %
+     - -0.90 to 0.11 %
 
-Every sample meets the 2 % row. One sample at each corner (sample 169) misses
-the 1 % stretch row. The mean plus three sigma is 0.93 % and 1.00 %, inside
-the 1.60 % of the accuracy budget.
+Every sample meets the 2 % row. Two samples at fs_1p08V_125C (151 and 169,
+1.03 % and 1.18 %) miss the 1 % stretch row, and none at typ_1p20V_27C. The
+mean plus three sigma is 0.92 % and 1.03 %, inside the 1.60 % of the
+accuracy budget. The prediction reads low by the sample's own mismatch
+slope, most for the samples with the largest error. An earlier run at
+commit 37377c3, with narrower trim switches and the code picked by the ideal
+ladder law, gave 1.121 % and 1.146 % worst.

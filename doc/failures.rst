@@ -380,8 +380,11 @@ by 7.3 mV from -40 to 125 C (0.4977 to 0.5052 V at 1.32 V), a PTAT slope
 that one trim at 27 C cannot remove. It is the array and amplifier mismatch
 term of the accuracy budget at its tail.
 
-Not mended. No attempt was made, and the 2 % row holds with at least 0.85 % to spare
-in every sample run. The stretch row stands in signoff/pending.
+Not mended. No attempt was made, and the 2 % row holds with at least 0.8 % to spare
+in every sample run. The stretch row stands in signoff/pending. With the code
+picked from the model card's step table (commit d9dbcd7), ``make
+mismatch-200`` gives 0.85 % worst at typ and 1.18 % at fs_1p08V_125C
+(samples 151 and 169 above 1 %).
 
 29. Model off by 0.96 mV at the low supply, cold
 ================================================

@@ -4,7 +4,7 @@ Indigo-vref is a trimmed 0.500 V current-mode bandgap reference macro on IHP SG1
 
     VREF = 2 R3(code) (Vbe1/R1 + dVbe/R0),   dVbe = (kT/q) ln 8
 
-Every block is hand-written SPICE on the kit's sg13_lv MOS, npn13G2, rppd, rhigh and cap_cmim devices. The resistor sizes come from a Python derivation that solves Vbe(T) from the kit's VBIC model of npn13G2, at the design point held in ip/design_point.toml. The core (vref_core) and the mirror (vref_mirror) are drawn by one KLayout script from the kit's PCells, and every row is simulated with both extracted.
+Every block is hand-written SPICE on the kit's sg13_lv MOS, npn13G2, rppd, rhigh and cap_cmim devices. The resistor sizes come from a Python derivation that solves Vbe(T) from the kit's VBIC model of npn13G2, at the design point held in ip/design_point.toml. The core (vref_core) and the mirror (vref_mirror) are drawn by one KLayout script from the kit's PCells, and every row is simulated with both extracted. A Verilog-A model of VREF(T, VDD, code) takes its parameters from block runs at each corner. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -19,20 +19,88 @@ The signal path is shown below.
             ├── vref_amp (INP = TB, INN = TA, own rhigh bias, HOLDB)
             └── vref_startup (npn sense on A, injection into PG, HOLDB)
 
-## 2. Ports
+While HOLDB is low the amplifier's second stage is off and its own sink, biased from its own rhigh, pulls PG low, so the core starts with or without the injection device.
 
-The top cell indigo_vref has the ports below.
+## 2. Results
+
+The table below gives the figures of the present design against the specification's limits, from the whole `signoff run` of each configuration that `make test` made in a clean clone on 2026-12-25 at commit d9dbcd7 (exit 0 in 1299 s on 8 cores, every configuration SIGNOFF PASS). Rows of signoff/indigo_vref.toml are simulated with vref_core and vref_mirror extracted (Magic, capacitance only) and the amplifier, trim ladder and start-up on their schematics, marked "extracted". The two rows of vref_core.toml and vref_mirror.toml take only their own block from its layout. The derivation row compares the derivation with ngspice on the npn13G2 units alone, with no layout. The model row compares the Verilog-A model, fitted at each corner from block runs, with the whole macro on transistors. Rows with samples give the range over 20 fixed-seed mismatch samples at each corner. The trim bench sweeps temperature and supply itself, so the lock judges it at four corners.
+
+| Row (bench) | Source | Limit | typ, 1.20 V, 27 C | slow, 1.08 V, -40 C | fast, 1.32 V, 125 C | fs, 1.08 V, 125 C | fs, 1.08 V, -40 C |
+|---|---|---|---|---|---|---|---|
+| VREF before trim, code 16 (vref) | extracted | 0.485 to 0.515 V at typ | 0.5027 | - | - | - | - |
+| VREF before trim, code 16 (vref) | extracted | 0.480 to 0.525 V | 0.5027 | 0.5052 | 0.5011 | 0.4999 | 0.5013 |
+| Worst error after trim, 20 samples (trim) | extracted | at most 2 %, stretch 1 % | 0.15 to 0.81 | 0.23 to 1.04 | 0.15 to 0.85 | 0.19 to 0.89 | - |
+| Predicted less measured worst error, 20 samples (trim) | model and extracted | goal -1 to 1 % | -0.66 to 0.07 | -0.81 to -0.07 | -0.67 to 0.08 | -0.70 to 0.06 | - |
+| Box tempco (tempco) | extracted | at most 75 ppm/C | 4.1 | 5.7 | 4.1 | 17.6 | 17.6 |
+| Box tempco, core alone drawn (vref_core.toml) | extracted | at most 75 ppm/C | 3.8 | 5.3 | 3.9 | 18.1 | 18.1 |
+| PSRR at 1 kHz, ripple transient (psrr) | extracted | at least 40 dB | 53.7 | 43.8 | 50.1 | 43.0 | 45.7 |
+| PSRR at 10 MHz (psrr) | extracted | at least 25 dB, stretch 35 dB | 53.0 | 52.7 | 53.3 | 52.6 | 51.2 |
+| PSRR at 10 MHz, mirror alone drawn (vref_mirror.toml) | extracted | at least 25 dB | 53.0 | 52.7 | 53.3 | 52.6 | 51.2 |
+| Phase margin (stability) | extracted | at least 50 deg | 81.2 | 81.1 | 79.7 | 79.4 | 75.8 |
+| Start-up time, 20 samples, worst (startup) | extracted | at most 100 us | 4.2 | 8.5 | 2.3 | 2.4 | 4.4 |
+| VREF at the end of every start-up run, 20 samples (startup) | extracted | 0.480 to 0.525 V | 0.488 to 0.514 | 0.491 to 0.517 | 0.484 to 0.513 | 0.483 to 0.512 | 0.488 to 0.513 |
+| Supply current (idd) | extracted | at most 40 uA at typ | 26.5 | - | - | - | - |
+| Vbe of the derivation against ngspice (derivation) | schematic | at most 4 mV | 0.00001 | 0.00002 | 0.00001 | 0.00001 | 0.00001 |
+| Model against transistors (model) | model | at most 2 mV | 0.36 | 0.39 | 0.35 | 0.35 | 0.35 |
+| Amplifier offset fitted by the model, at the taps (model) | model | -1 to 1 mV, row and goal of the design | 0.24 | 0.24 | 0.25 | 0.25 | 0.25 |
+
+The supply current row holds at the typical corner only. The goals of signoff/indigo_vref.toml bound the saturation margin of every device of the signal path (at least 0, least 86 mV, the tail at fs_1p08V_125C), the offset between the core nodes (within 1 mV, at most 0.74 mV), HOLDB at rest (under 5 mV below VDD), VREF at the operating point of the small-signal benches, the trim ladder's steps, switch Ron, gate current and leakage, the model's fitted offset and the trim prediction. The stretch row of 1 % after trim is missed by one sample at the slow corner (1.04 %), and stands in signoff/pending with the other open findings. The PSRR row takes a 1 kHz ripple transient from zero. The AC figure beside it depends on how ngspice reaches the operating point, and that finding stands in signoff/pending too.
+
+Three planted faults are caught in the same run. fault_startup_hold (the HOLDB driver's PMOS source on VSS) fails startup_time. fault_amp_load (the first-stage load of the amplifier drawn with two fingers on its output side) fails vref_untrimmed_typ, and as fault_amp_load_model it moves the model's fitted offset to 22.5 mV at the taps, past the row model_offset and its goal. fault_mirror_via (a via left out of the mirror's output leg) fails lvs of vref_mirror.
+
+Runs outside CI are recorded as follows. `make crossings` runs each block's shortest bench at the 40 crossings of process, passives, supply and temperature, and its table is doc/crossings.rst. `make mismatch-200` gives the trimmed error over 200 samples, recorded in doc/design_review.rst section 5. `make ladder` gives the trim ladder's steps at three corners, recorded beside RV4 in the same document.
+
+## 3. Use
+
+### 3.1 Instantiation
+
+The top cell indigo_vref in ip/indigo_vref.spice has the ports below. Include the five block files and the top file, then instantiate it with a 20 pF cap_cmim from VREF to VSS (115 x 115 um).
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
-| VREF | output | 0.500 V after trim, for a load of up to 20 pF |
-| TRIM0 to TRIM4 | input | static trim code, CMOS levels; code 16 is the mid code |
+| VREF | output | 0.500 V after trim, 20 pF cap_cmim to VSS, high-impedance loads only (about 68 kOhm source) |
+| TRIM0 to TRIM4 | input | static trim code, CMOS levels, TRIM4 the MSB; code 16 is the mid code |
 
-The macro holds no clocked logic. The trim bits are static pins driven by the chip's trim register.
+    XREF VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 indigo_vref
+    XCL  VREF VSS cap_cmim w=115u l=115u
 
-## 3. Blocks
+The macro holds no clocked logic. The trim bits are static pins driven by the chip's trim register, so the project has no logic bench, no digital flow and no logic fault.
+
+### 3.2 Trim
+
+The part is trimmed once on the tester, at 27 C and 1.2 V:
+
+1. Apply code 16 (TRIM4 high, the others low) and measure VREF after it has settled (V16).
+2. Scale V16 by the step table of the model card, R3(code) / R3(16) in datasheet section 5, and pick the code whose scaled value lies nearest 0.500 V.
+3. Write the code into the trim register. The predicted error at 27 C and 1.2 V is V16 R3(code) / R3(16) / 0.500 - 1. Over temperature and supply the predicted VREF is V16 times the model's VREF at each point and the code, over the model's VREF at 27 C, 1.2 V and code 16.
+
+src/indigo_vref/trim.py holds the procedure (`trim(v16, table)` and `predicted_worst`), and benches/trim.py runs it on the transistors with each mismatch sample.
+
+### 3.3 Model
+
+`make model` compiles model/indigo_vref.va with OpenVAF into build/model/indigo_vref.osdi. Load it in ngspice with `osdi build/model/indigo_vref.osdi` (or `pre_osdi` in a control block), include the typical card model/indigo_vref_typ.lib, and instantiate
+
+    NREF VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 indigo_vref_typ
+
+The card of any corner is written by the model bench into its run folder (indigo_vref_fit.lib), and `make model-card` writes the typical one again.
+
+### 3.4 Checks
+
+The tools needed are ngspice, OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module (the machine's $PYTHON_EXE), Python 3 with venv, GNU make and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The main job runs the derivation and then the whole reference at the typical corner, and prints the sizes and VREF:
+
+    make run
+
+The tests run the unit tests in a virtual environment under build/, draw both layouts, measure LU.b and the wide-metal spacing rules on them, compile the model, and run `signoff run` on each configuration in signoff/:
+
+    make test
+
+Longer runs outside CI are `make benches` (every bench at the five corners, nominal sample), `make trim-corners`, `make ladder`, `make crossings` and `make mismatch-200`. `make png` redraws the layout pictures and `make plots` the datasheet's curves.
+
+## 4. Blocks
 
 Each block is one subcircuit in one file under ip/.
 
@@ -41,36 +109,9 @@ Each block is one subcircuit in one file under ip/.
 | vref_core | A B TA TB VSS | 3 x 3 units of nine npn13G2 each (81 instances), R0 of 5 and R1A, R1B of 39 equal rppd units (1 x 28.29 um, 7.34 kOhm), taps 23 units above ground; drawn |
 | vref_mirror | VDD VSS PG DA DB DOUT | PMOS 22/6 um legs A and B, two legs for OUT reaching DOUT through 12 kOhm, cap_cmim bypass from PG to VDD; drawn |
 | vref_amp | VDD VSS INP INN OUT HOLDB | two-stage Miller amplifier built of a 32/8 um NMOS unit (bias, tail, four for the sink) and a 4/4 um PMOS unit (load, eight for the second stage), 80/4 um input pair, own rhigh bias, Cc about 7 pF with an rppd nulling resistor, second stage held off while HOLDB is low |
-| vref_trim | VREF VSS VDD TRIM0..TRIM4 | R3 of 68.2 kOhm at code 15.5, binary segments of 1 to 16 LSB (0.39 %) shorted by 40/0.13 um NMOS switches, 2.5 kOhm of base below the switches |
+| vref_trim | VREF VSS VDD TRIM0..TRIM4 | R3 of 68.2 kOhm at code 15.5, binary segments XSTEP1 to XSTEP16 of 1 to 16 LSB (0.39 %) shorted by 40/0.13 um NMOS switches, 2.5 kOhm of base below the switches |
 | vref_startup | VDD VSS PG SENSE HOLDB | one npn13G2 unit sensing node A into a PMOS mirror and rhigh, two inverters that drive HOLDB rail to rail, injection NMOS into PG |
 | indigo_vref | VDD VSS VREF TRIM0..TRIM4 | top cell, with route loads (cparasitic) on the nets between blocks |
-
-While HOLDB is low the amplifier's second stage is off and its own sink, biased from its own rhigh, pulls PG low, so the core starts with or without the injection device.
-
-## 4. Results
-
-The table below gives the figures of the present design against the specification's limits, from the whole `signoff run` of each configuration that `make test` made in a clean clone on 2026-12-25 at commit dbc9c22. Rows of signoff/indigo_vref.toml are simulated with vref_core and vref_mirror extracted (Magic, capacitance only) and the amplifier, trim ladder and start-up on their schematics. The two rows of vref_core.toml and vref_mirror.toml take only their own block from its layout, and the derivation row compares the derivation with ngspice on the npn13G2 units alone, with no layout. Rows with samples give the range over 20 fixed-seed mismatch samples at each corner. The trim bench sweeps temperature and supply itself, so the lock judges it at four corners.
-
-| Row (bench) | Limit | typ, 1.20 V, 27 C | slow, 1.08 V, -40 C | fast, 1.32 V, 125 C | fs, 1.08 V, 125 C | fs, 1.08 V, -40 C |
-|---|---|---|---|---|---|---|
-| VREF before trim, code 16 (vref) | 0.485 to 0.515 V at typ | 0.5027 | - | - | - | - |
-| VREF before trim, code 16 (vref) | 0.480 to 0.525 V | 0.5027 | 0.5052 | 0.5011 | 0.4999 | 0.5013 |
-| Worst error after trim, 20 samples (trim) | at most 2 %, stretch 1 % | 0.15 to 0.81 | 0.23 to 1.04 | 0.15 to 0.85 | 0.19 to 0.89 | - |
-| Box tempco (tempco) | at most 75 ppm/C | 4.1 | 5.7 | 4.1 | 17.6 | 17.6 |
-| Box tempco, core alone drawn (vref_core.toml) | at most 75 ppm/C | 3.8 | 5.3 | 3.9 | 18.1 | 18.1 |
-| PSRR at 1 kHz, ripple transient (psrr) | at least 40 dB | 53.7 | 43.8 | 50.1 | 43.0 | 45.7 |
-| PSRR at 10 MHz (psrr) | at least 25 dB, stretch 35 dB | 53.0 | 52.7 | 53.3 | 52.6 | 51.2 |
-| PSRR at 10 MHz, mirror alone drawn (vref_mirror.toml) | at least 25 dB | 53.0 | 52.7 | 53.3 | 52.6 | 51.2 |
-| Phase margin (stability) | at least 50 deg | 81.2 | 81.1 | 79.7 | 79.4 | 75.8 |
-| Start-up time, 20 samples, worst (startup) | at most 100 us | 4.2 | 8.5 | 2.3 | 2.4 | 4.4 |
-| VREF at the end of every start-up run, 20 samples (startup) | 0.480 to 0.525 V | 0.488 to 0.514 | 0.491 to 0.517 | 0.484 to 0.513 | 0.483 to 0.512 | 0.488 to 0.513 |
-| Supply current (idd) | at most 40 uA at typ | 26.5 | - | - | - | - |
-| Vbe of the derivation against ngspice (derivation) | at most 4 mV | 0.00001 | 0.00002 | 0.00001 | 0.00001 | 0.00001 |
-| Model against transistors (model) | at most 2 mV | not built | not built | not built | not built | not built |
-
-The supply current row holds at the typical corner only. The goals of signoff/indigo_vref.toml bound the saturation margin of every device of the signal path (at least 0, least 86 mV, the tail at fs_1p08V_125C), the offset between the core nodes (within 1 mV, at most 0.74 mV), HOLDB at rest (under 5 mV below VDD), VREF at the operating point of the small-signal benches, and the trim ladder's steps, switch Ron, gate current and leakage. Rows not met, and parts not built, are listed in signoff/pending with their reasons. The stretch row of 1 % after trim is missed by one sample at the slow corner (1.04 %). The PSRR row takes a 1 kHz ripple transient from zero. The AC figure beside it depends on how ngspice reaches the operating point, and that finding stands in signoff/pending.
-
-Runs outside CI are recorded as follows. `make crossings` runs each block's shortest bench at the 40 crossings of process, passives, supply and temperature, and its table is doc/crossings.rst. `make mismatch-200` gives the trimmed error over 200 samples, recorded in doc/design_review.rst section 5. `make ladder` gives the trim ladder's steps at three corners, recorded beside RV4 in the same document.
 
 ## 5. Layout
 
@@ -83,28 +124,15 @@ The two drawn blocks are shown below, as written by `make png`.
 
 The npn array is a 3 x 3 common centroid of units with the node-A unit at its centre, each unit its nine npn13G2 as a 3 x 3 group, inside a ring of dummy devices. Two substrate tie strips run between unit rows and one below the array, so every N+ area lies within 20 um of a tie. R0, R1A and R1B are interdigitated in one row of equal units with a dummy at each end. The mirror is one row of ten fingers (dummy, OUT A B OUT OUT B A OUT, dummy) under one NWell with a well tie, with Cbyp beside it and the output leg's resistor below.
 
-## 6. Use
-
-The tools needed are ngspice, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module (the machine's $PYTHON_EXE), Python 3 with venv, GNU make and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-
-The main job runs the derivation and then the whole reference at the typical corner, and prints the sizes and VREF:
-
-    make run
-
-The tests run the unit tests in a virtual environment under build/, draw both layouts, measure LU.b and the wide-metal spacing rules on them, and run `signoff run` on each configuration in signoff/:
-
-    make test
-
-Longer runs outside CI are `make benches` (every bench at the five corners, nominal sample), `make trim-corners`, `make ladder`, `make crossings` and `make mismatch-200`. `make png` redraws the layout pictures.
-
-## 7. Files
+## 6. Files
 
 | Path | Contents |
 |---|---|
 | ip/ | the five blocks, the top cell, the design point and the writer of the core's resistor segments |
+| model/ | the Verilog-A model and its typical card, written by `make model-card` |
 | layout/ | the layout script of vref_core and vref_mirror and the rule measurement command |
-| benches/ | ngspice decks and the command benches derivation.py, trim.py, startup.py, crossings.py and mismatch.py |
-| src/indigo_vref/ | VBIC model reader, sizing derivation, trim procedure, start-up figures, rule measurement, crossing tables and the extraction's npn setting |
+| benches/ | ngspice decks and the command benches derivation.py, trim.py, model.py, startup.py, crossings.py and mismatch.py |
+| src/indigo_vref/ | VBIC model reader, sizing derivation, trim procedure, model fit, start-up figures, rule measurement, crossing tables, plot readers and the extraction's npn setting |
 | tests/ | unit tests, with their inputs and the planted-fault patches in tests/cases/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, crossing table and layout pictures |
+| doc/ | datasheet, design review, design failures, crossing table, the plot script and the pictures |
