@@ -1,6 +1,6 @@
-======================================
+=======================================
 Indigo-vref 0.500 V reference datasheet
-======================================
+=======================================
 
 1. Description
 ==============
@@ -215,8 +215,8 @@ The supply may ramp from zero with every node at zero. While the core is
 off, the start-up holds HOLDB low, the amplifier's second stage is off, and
 its own sink and the injection device pull PG low. Node A then rises, the
 sense device releases HOLDB and the loop takes over. VREF overshoots by as
-much as 75 % of its final value (slow_1p08V_m40C) during the ramp (section 4), so a circuit that samples
-VREF must wait the start-up time. The trim pins are read continuously and may
+much as 75 % of its final value (slow_1p08V_m40C) during the ramp, so a
+circuit that samples VREF must wait the start-up time. The trim pins are read continuously and may
 be written after the supply is up.
 
 6.4 Supply rejection between 100 kHz and 1 MHz
@@ -234,7 +234,8 @@ the macro.
 The core and the mirror are drawn. Their sizes and the positions of their
 port labels, relative to each cell's origin, are given below from
 ``make gds`` at commit d9dbcd7. The amplifier, trim ladder and start-up are
-not drawn yet, so the macro's area is not known.
+simulated on their schematics and are not drawn, so the macro's area is not
+given.
 
 ===========  ======================  ====  ========  ================
 Cell         Size (um)               Pin   Layer     Label at (um)
@@ -244,7 +245,7 @@ vref_core    125.7 x 129.0           A     Metal3    (27.98, 33.37)
 \                                    TA    Metal2    (45.30, 30.07)
 \                                    TB    Metal2    (46.70, 31.27)
 \                                    VSS   Metal1    (-3.00, 57.59)
-vref_mirror  118.9 x 45.2              VDD   Metal2    (3.84, -1.50)
+vref_mirror  118.9 x 45.2            VDD   Metal2    (3.84, -1.50)
 \                                    DA    Metal2    (3.84, -2.70)
 \                                    DB    Metal2    (3.84, -3.90)
 \                                    PG    Metal1    (37.90, 11.53)
