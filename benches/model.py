@@ -5,21 +5,20 @@
 
 import csv
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from indigo_vref.bench import signoff_files  # noqa: E402
+from indigo_vref.bench import ngspice_batch, signoff_files  # noqa: E402
 from indigo_vref.model import (CODES, LADDER_CODES, SUPPLIES, TEMPS, TREF, VDD_REF,  # noqa: E402
                                ModelError, core_point, core_units, crossing, fit_drift,
                                fit_dvbe, fit_relative, fit_resistor, fit_vbe, input_offset,
                                interpolate, ladder_steps, model_card, model_deck, output_ratio,
-                               read_printed, read_table, worst_difference)
-from indigo_vref.trim import TrimError, check_log  # noqa: E402
+                               read_printed, read_table, temperature_tag,
+                               worst_difference)
+from indigo_vref.trim import TrimError  # noqa: E402
 
 CARD_NAME = "indigo_vref_fit"
 
@@ -53,38 +52,8 @@ class BenchError(RuntimeError):
     pass
 
 
-SINGULAR = re.compile(r"^Warning: singular matrix:\s+check nodes?\s+\S+(\s+and\s+\S+)?\s*$")
-
-
 def run_deck(folder, name, text, operating_points=False):
-    """Run one ngspice deck in batch mode and return its output.
-
-    Notes go to stderr and would break printed lines, so the two streams are
-    kept in files of their own and both are checked. KLU reports a singular
-    matrix on the first Newton step of some DC operating points, after which
-    gmin stepping converges; with operating_points set, that warning alone is
-    let through, and the callers then require every point of every sweep.
-    """
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    notes = folder / f"{name}.err"
-    deck.write_text(text)
-    with open(log, "w") as output, open(notes, "w") as errors:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=errors)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped on {deck.name} (exit {result.returncode}), see {log}")
-    check_log(text)
-    lines = notes.read_text().splitlines()
-    if operating_points:
-        lines = [line for line in lines if not SINGULAR.match(line.strip())]
-    check_log("\n".join(lines))
-    return text
-
-
-def tag(value):
-    return f"{value:+.0f}".replace("+", "p").replace("-", "m")
+    return ngspice_batch(folder, name, text, BenchError, operating_points)
 
 
 def header_lines(header, netlist=None):
@@ -105,12 +74,13 @@ def run_resistor(folder, header, units):
              ".control", "option noinit", "option noopiter"]
     for temp in TEMPS:
         lines += [f"option temp={temp:g}", "op",
-                  f"let runit_{tag(temp)} = -1 / i(vunit)", f"print runit_{tag(temp)}",
+                  f"let runit_{temperature_tag(temp)} = -1 / i(vunit)",
+                  f"print runit_{temperature_tag(temp)}",
                   "destroy all"]
     lines += [".endc", ".end"]
     log = run_deck(folder, "block_resistor", "\n".join(lines) + "\n",
                    operating_points=True)
-    return [read_printed(log, f"runit_{tag(temp)}") for temp in TEMPS]
+    return [read_printed(log, f"runit_{temperature_tag(temp)}") for temp in TEMPS]
 
 
 def run_core(folder, header, netlist):
@@ -128,11 +98,11 @@ def run_core(folder, header, netlist):
              ".control", "option noinit", "option noopiter", "set wr_singlescale", "set wr_vecnames"]
     for temp in TEMPS:
         lines += [f"option temp={temp:g}", f"dc ILEG {start:g} {stop:g} {step:g}",
-                  f"wrdata core_{tag(temp)}.txt v(a) v(b) v(ta) v(tb) i(vdd)", "destroy all"]
+                  f"wrdata core_{temperature_tag(temp)}.txt v(a) v(b) v(ta) v(tb) i(vdd)", "destroy all"]
     lines += [".endc", ".end"]
     run_deck(folder, "block_core", "\n".join(lines) + "\n",
                    operating_points=True)
-    return {temp: read_table(folder / f"core_{tag(temp)}.txt", 6, (start, stop, step))
+    return {temp: read_table(folder / f"core_{temperature_tag(temp)}.txt", 6, (start, stop, step))
             for temp in TEMPS}
 
 
@@ -153,7 +123,7 @@ def run_mirror(folder, header, netlist, points):
                   f"alter @vda[dc] = {point['va']:.9g}", f"alter @vdb[dc] = {point['vb']:.9g}"]
         for index, drain in enumerate(MIRROR_DRAINS):
             lines += [f"alter @vdo[dc] = {drain:g}", f"dc VPG {low:.6g} {high:.6g} {step:g}",
-                      f"wrdata mirror_{tag(temp)}_{round(vdd * 100)}_{index}.txt i(vda) i(vdo) i(vdd)",
+                      f"wrdata mirror_{temperature_tag(temp)}_{round(vdd * 100)}_{index}.txt i(vda) i(vdo) i(vdd)",
                       "destroy all"]
     lines += [".endc", ".end"]
     run_deck(folder, "block_mirror", "\n".join(lines) + "\n",
@@ -164,7 +134,7 @@ def mirror_point(folder, temp, vdd, point):
     """PG for the leg current, and the output ratio and its VDS slope there."""
     ratios, spans, pg = [], [], None
     for index, drain in enumerate(MIRROR_DRAINS):
-        rows = read_table(folder / f"mirror_{tag(temp)}_{round(vdd * 100)}_{index}.txt", 4,
+        rows = read_table(folder / f"mirror_{temperature_tag(temp)}_{round(vdd * 100)}_{index}.txt", 4,
                           (vdd - PG_BELOW_VDD[0], vdd - PG_BELOW_VDD[1], PG_BELOW_VDD[2]))
         gates = [row[0] for row in rows]
         leg = [row[1] for row in rows]
@@ -192,7 +162,7 @@ def run_amp(folder, header, netlist, points, name, sweeps):
         lines += [f"option temp={temp:g}", f"alter @vdd[dc] = {vdd:g}",
                   f"alter @vhb[dc] = {vdd:g}", f"alter @vcm[dc] = {point['ta']:.9g}",
                   f"dc VIN {start:.9g} {stop:.9g} {step:g}",
-                  f"wrdata {name}_{tag(temp)}_{round(vdd * 100)}.txt v(out) i(vdd)",
+                  f"wrdata {name}_{temperature_tag(temp)}_{round(vdd * 100)}.txt v(out) i(vdd)",
                   "destroy all"]
     lines += [".endc", ".end"]
     run_deck(folder, f"block_{name}", "\n".join(lines) + "\n",
@@ -206,7 +176,7 @@ def amp_offsets(folder, header, netlist, points, gates):
     fine = {}
     for key in points:
         temp, vdd = key
-        rows = read_table(folder / f"amp_coarse_{tag(temp)}_{round(vdd * 100)}.txt", 3,
+        rows = read_table(folder / f"amp_coarse_{temperature_tag(temp)}_{round(vdd * 100)}.txt", 3,
                           AMP_COARSE)
         rough = crossing([row[0] for row in rows], [row[1] for row in rows], gates[key])
         fine[key] = (rough - AMP_FINE_HALF, rough + AMP_FINE_HALF, AMP_FINE_STEP)
@@ -214,7 +184,7 @@ def amp_offsets(folder, header, netlist, points, gates):
     result = {}
     for key in points:
         temp, vdd = key
-        rows = read_table(folder / f"amp_fine_{tag(temp)}_{round(vdd * 100)}.txt", 3,
+        rows = read_table(folder / f"amp_fine_{temperature_tag(temp)}_{round(vdd * 100)}.txt", 3,
                           fine[key])
         inputs = [row[0] for row in rows]
         offset = input_offset(inputs, [row[1] for row in rows], gates[key])
@@ -233,7 +203,7 @@ def run_ladder(folder, header, netlist, currents):
     for temp in TEMPS:
         for vdd in SUPPLIES:
             for code in sorted(set(LADDER_CODES) | set(CODES)):
-                name = f"r3_{tag(temp)}_{round(vdd * 100)}_{code}"
+                name = f"r3_{temperature_tag(temp)}_{round(vdd * 100)}_{code}"
                 names[(temp, vdd, code)] = name
                 lines += [f"option temp={temp:g}", f"alter @vdd[dc] = {vdd:g}",
                           f"alter @itest[dc] = {currents[temp]:.9g}"]
@@ -384,7 +354,7 @@ def run_transistors(folder, header, netlist, top):
     for temp in TEMPS:
         lines += [f"option temp={temp:g}", f"tran 0.1u {stop:.9g} uic"]
         for index, (vdd, code, _, end) in enumerate(sequence):
-            name = f"vt_{tag(temp)}_{index}"
+            name = f"vt_{temperature_tag(temp)}_{index}"
             names[(temp, vdd, code)] = name
             lines += [f"meas tran m_{name} AVG v(vref) FROM={end - WINDOW:.9g} TO={end:.9g}",
                       f"meas tran p_{name} PP v(vref) FROM={end - WINDOW:.9g} TO={end:.9g}",

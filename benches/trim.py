@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from indigo_vref.bench import signoff_files  # noqa: E402
+from indigo_vref.bench import ngspice_batch, signoff_files  # noqa: E402
 from indigo_vref.model import (ModelError, ladder_resistance, model_deck,  # noqa: E402
                                read_model_card, read_printed)
 from indigo_vref.trim import (LAST_CODE, MID_CODE, TrimError, check_log,  # noqa: E402
@@ -186,16 +186,8 @@ def predict(folder, card, v16, code):
     reference = (TRIM_TEMP, TRIM_VDD, MID_CODE)
     sweep = [(temp, vdd, code) for temp in TEMPS for vdd in SUPPLIES]
     text, names = model_deck(card, CARD_NAME, list(dict.fromkeys([reference] + sweep)))
-    deck = folder / "prediction.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True)
-    (folder / "prediction.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped on the model deck (exit {result.returncode})")
-    check_log(result.stdout)
-    check_log(result.stderr)
-    values = {point: read_printed(result.stdout, name) for point, name in names.items()}
+    output = ngspice_batch(folder, "prediction", text, BenchError)
+    values = {point: read_printed(output, name) for point, name in names.items()}
     return predicted_worst(v16, [values[point] for point in sweep], values[reference])
 
 

@@ -118,8 +118,8 @@ The table below lists every finding and its cover.
      - The circuit fault that moves a model figure is the amplifier's
        first-stage load drawn 2:1.
      - fault_amp_load fails vref_untrimmed_typ, and fault_amp_load_model
-       moves the model's fitted offset to 22.5 mV, past the row and goal
-       model_offset (runs).
+       moves the model's fitted offset to 22.3 to 22.9 mV, past the bounds
+       of the row model_offset, which its goal shares (runs).
    * - DR8
      - The accuracy table missed the drift of mirror mismatch and the larger
        steps at a carry.

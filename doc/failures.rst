@@ -448,3 +448,19 @@ kind. It moves VREF at code 16 to 0.671 V at typ and VREF settles. The
 offset of either slip is a current ratio of 2 in weak inversion, about
 22 mV at the taps, against a systematic offset of the design's own under
 1 mV. No offset between those two was run.
+
+33. Bench faults found while the model bench was written
+========================================================
+
+Three faults of the new benches stopped a run before any figure was printed
+(model and trim benches, typ_1p20V_27C and fs_1p08V_125C, nominal sample).
+
+* ngspice writes its notes to stderr, which broke printed lines in one log
+  ("6.580775Note: Starting dynamic gmin stepping"). The block decks now keep
+  stdout and stderr in files of their own and check both.
+* A DC sweep gave 800 points where the step count gave 801, because ngspice
+  adds its steps in floating point. A sweep is now checked for its first and
+  last value and for every step, not for a count.
+* The trim prediction listed the trim point twice when the procedure kept
+  code 16, and the model deck refused the repeated point. The points are now
+  made unique before the deck is written.

@@ -429,3 +429,34 @@ def test_production_card_renames_and_keeps_values():
 def test_committed_card_is_complete():
     parameters = read_model_card((ROOT / "model" / "indigo_vref_typ.lib").read_text())
     assert 0.5 < parameters["vbe"] < 0.8
+
+
+# ------------------------------------------------------------------------------
+# Batch runs of the benches
+# ------------------------------------------------------------------------------
+
+from indigo_vref.bench import SINGULAR, ngspice_batch  # noqa: E402
+from indigo_vref.trim import TrimError  # noqa: E402
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def test_batch_run_returns_printed_values(tmp_path):
+    deck = "* divider\nV1 a 0 1\nR1 a b 3k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    output = ngspice_batch(tmp_path, "divider", deck, RunError)
+    assert read_printed(output, "v(b)") == pytest.approx(0.25)
+
+
+def test_batch_run_fails_on_an_ngspice_error(tmp_path):
+    deck = "* broken\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
+    with pytest.raises((RunError, TrimError)):
+        ngspice_batch(tmp_path, "broken", deck, RunError)
+
+
+def test_only_the_singular_matrix_warning_is_let_through():
+    assert SINGULAR.match("Warning: singular matrix:  check node xcore.net_105_n0_43")
+    assert SINGULAR.match("Warning: singular matrix:  check nodes xcore.a and xcore.b")
+    assert not SINGULAR.match("Error: singular matrix:  check node a")
+    assert not SINGULAR.match("Warning: singular matrix:  check node a, timestep too small")

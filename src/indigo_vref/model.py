@@ -338,9 +338,12 @@ def read_model_card(text):
 # Model deck
 # ------------------------------------------------------------------------------
 
+def temperature_tag(temp):
+    return f"{'m' if temp < 0 else 'p'}{abs(temp):.0f}"
+
+
 def point_name(prefix, temp, vdd, code):
-    sign = "m" if temp < 0 else "p"
-    return f"{prefix}_{sign}{abs(temp):.0f}_{round(vdd * 100)}_{code}"
+    return f"{prefix}_{temperature_tag(temp)}_{round(vdd * 100)}_{code}"
 
 
 def model_deck(card, card_name, points, header=None):

@@ -46,7 +46,7 @@ The table below gives the figures of the present design against the specificatio
 
 The supply current row holds at the typical corner only. The goals of signoff/indigo_vref.toml bound the saturation margin of every device of the signal path (at least 0, least 86 mV, the tail at fs_1p08V_125C), the offset between the core nodes (within 1 mV, at most 0.74 mV), HOLDB at rest (under 5 mV below VDD), VREF at the operating point of the small-signal benches, the trim ladder's steps, switch Ron, gate current and leakage, the model's fitted offset and the trim prediction. The stretch row of 1 % after trim is missed by one sample at the slow corner (1.04 %), and stands in signoff/pending with the other open findings. The PSRR row takes a 1 kHz ripple transient from zero. The AC figure beside it depends on how ngspice reaches the operating point, and that finding stands in signoff/pending too.
 
-Three planted faults are caught in the same run. fault_startup_hold (the HOLDB driver's PMOS source on VSS) fails startup_time. fault_amp_load (the first-stage load of the amplifier drawn with two fingers on its output side) fails vref_untrimmed_typ, and as fault_amp_load_model it moves the model's fitted offset to 22.5 mV at the taps, past the row model_offset and its goal. fault_mirror_via (a via left out of the mirror's output leg) fails lvs of vref_mirror.
+The planted faults are caught in the same run. fault_startup_hold (the HOLDB driver's PMOS source on VSS) fails startup_time. fault_amp_load (the first-stage load of the amplifier drawn with two fingers on its output side) fails vref_untrimmed_typ (0.6712 V at typ), and as fault_amp_load_model it moves the model's fitted offset to 22.3 to 22.9 mV at the taps over the five corners, past the bounds of the row model_offset, which its goal shares. fault_mirror_via (a via left out of the mirror's output leg) fails lvs of vref_mirror.
 
 Runs outside CI are recorded as follows. `make crossings` runs each block's shortest bench at the 40 crossings of process, passives, supply and temperature, and its table is doc/crossings.rst. `make mismatch-200` gives the trimmed error over 200 samples, recorded in doc/design_review.rst section 5. `make ladder` gives the trim ladder's steps at three corners, recorded beside RV4 in the same document.
 
