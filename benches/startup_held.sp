@@ -6,6 +6,7 @@
 
 .param holdlo = 1
 .param holdab = 0
+.param holdnb = 0
 .param vforce = 0.4
 .param trel   = 40u
 
@@ -34,6 +35,12 @@ VGL   GL 0 PWL(0 {holdlo*vdd} {trel} {holdlo*vdd} {trel+100n} 0)
 RGL   GL GLS 1k
 XSL   xdut.PG GLS 0 0 sg13_lv_nmos w=10u l=0.13u
 
+* The amplifier's bias node held at 0 V until trel, the bias loop's
+* zero-current state
+VGN   GN 0 PWL(0 {holdnb*vdd} {trel} {holdnb*vdd} {trel+100n} 0)
+RGN   GN GNS 1k
+XSN   xdut.xamp.nb GNS 0 0 sg13_lv_nmos w=10u l=0.13u
+
 * PG held at VDD and nodes A and B forced to vforce until trel, as after a
 * supply dip. Only R1A and R1B conduct, so the amplifier sees its own offset.
 VGH   GH 0 PWL(0 {vdd*(1-holdab)} {trel} {vdd*(1-holdab)} {trel+100n} {vdd})
@@ -58,10 +65,22 @@ let pglow_end = m_pglow
 print pglow_end
 
 * ------------------------------------------------------------------------------
-* Nodes A and B forced from 0.2 to 0.6 V with PG at VDD
+* Bias node held at 0 V at full supply
 * ------------------------------------------------------------------------------
 
 alterparam holdlo = 0
+alterparam holdnb = 1
+reset
+tran 0.1u 150u uic
+meas tran m_nblow AVG v(VREF) FROM=140u TO=150u
+let nblow_end = m_nblow
+print nblow_end
+
+* ------------------------------------------------------------------------------
+* Nodes A and B forced from 0.2 to 0.6 V with PG at VDD
+* ------------------------------------------------------------------------------
+
+alterparam holdnb = 0
 alterparam holdab = 1
 alterparam vforce = 0.2
 reset

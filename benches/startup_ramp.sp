@@ -41,9 +41,11 @@ let idd_peak_ua = -m_supply * 1e6
 print ramp10_end overshoot_pct idd_peak_ua
 
 * Settling counts only towards an end value inside the start-up window, so a
-* run that stays in a wrong state prints no settle_us.
+* run that stays in a wrong state prints no settle_us. It is counted from the
+* start of the ramp, because the reference can reach its band before the
+* supply does.
 if m_end10 > 0.48 & m_end10 < 0.525
-  let settle_us = (m_settle - 10u) * 1e6
+  let settle_us = m_settle * 1e6
   print settle_us
 end
 

@@ -48,22 +48,25 @@ EPG   RPG  0 xdut.PG 0 1
 EA    RA   0 xdut.A 0 1
 EB    RB   0 xdut.B 0 1
 ENO   RNO  0 xdut.xmir.no 0 1
+ESA   RSA  0 xdut.xmir.sa 0 1
+ESB   RSB  0 xdut.xmir.sb 0 1
+ESO   RSO  0 xdut.xmir.so 0 1
 
-XRP1  RND RTA RNT 0    sg13_lv_nmos w=80u l=4u
-XRP2  RN1 RTB RNT 0    sg13_lv_nmos w=80u l=4u
+XRP1  RND RTA RNT 0    sg13_lv_nmos w=120u l=6u
+XRP2  RN1 RTB RNT 0    sg13_lv_nmos w=120u l=6u
 XRT   RNT RNB 0   0    sg13_lv_nmos w=32u l=8u
-XRL   RN1 RND RVDD RVDD sg13_lv_pmos w=4u l=4u
+XRL   RN1 RND RVDD RVDD sg13_lv_pmos w=16u l=16u
 XR6   RPG RN1 RVDD RVDD sg13_lv_pmos w=4u l=4u
 XR7   RPG RNB 0   0    sg13_lv_nmos w=32u l=8u
-XRMA  RA  RPG RVDD RVDD sg13_lv_pmos w=22u l=6u
-XRMB  RB  RPG RVDD RVDD sg13_lv_pmos w=22u l=6u
-XRMO  RNO RPG RVDD RVDD sg13_lv_pmos w=22u l=6u
+XRMA  RA  RPG RSA RVDD sg13_lv_pmos w=22u l=6u
+XRMB  RB  RPG RSB RVDD sg13_lv_pmos w=22u l=6u
+XRMO  RNO RPG RSO RVDD sg13_lv_pmos w=22u l=6u
 
 * thermal voltage
 BUT   UT 0 V = 8.617333e-5 * (temper + 273.15)
 
 .control
-save v(VREF) v(VDD) v(UT) v(xdut.A) v(xdut.B) v(xdut.PG) v(xdut.TA) v(xdut.TB) v(xdut.HOLDB) v(xdut.xamp.nt) v(xdut.xamp.nd) v(xdut.xamp.n1) v(xdut.xamp.nb) v(xdut.xmir.no) @n.xrp1.nsg13_lv_nmos[vth] @n.xrp2.nsg13_lv_nmos[vth] @n.xrt.nsg13_lv_nmos[vth] @n.xrl.nsg13_lv_pmos[vth] @n.xr6.nsg13_lv_pmos[vth] @n.xr7.nsg13_lv_nmos[vth] @n.xrma.nsg13_lv_pmos[vth] @n.xrmb.nsg13_lv_pmos[vth] @n.xrmo.nsg13_lv_pmos[vth]
+save v(VREF) v(VDD) v(UT) v(xdut.A) v(xdut.B) v(xdut.PG) v(xdut.TA) v(xdut.TB) v(xdut.HOLDB) v(xdut.xamp.nt) v(xdut.xamp.nd) v(xdut.xamp.n1) v(xdut.xamp.nb) v(xdut.xmir.no) v(xdut.xmir.sa) v(xdut.xmir.sb) v(xdut.xmir.so) @n.xrp1.nsg13_lv_nmos[vth] @n.xrp2.nsg13_lv_nmos[vth] @n.xrt.nsg13_lv_nmos[vth] @n.xrl.nsg13_lv_pmos[vth] @n.xr6.nsg13_lv_pmos[vth] @n.xr7.nsg13_lv_nmos[vth] @n.xrma.nsg13_lv_pmos[vth] @n.xrmb.nsg13_lv_pmos[vth] @n.xrmo.nsg13_lv_pmos[vth]
 tran 0.2u 200u uic
 
 * ------------------------------------------------------------------------------
@@ -85,6 +88,9 @@ let vnd = v(xdut.xamp.nd)[last]
 let vn1 = v(xdut.xamp.n1)[last]
 let vnb = v(xdut.xamp.nb)[last]
 let vno = v(xdut.xmir.no)[last]
+let vsa = v(xdut.xmir.sa)[last]
+let vsb = v(xdut.xmir.sb)[last]
+let vso = v(xdut.xmir.so)[last]
 
 let vth_p1 = @n.xrp1.nsg13_lv_nmos[vth][last]
 let vth_p2 = @n.xrp2.nsg13_lv_nmos[vth][last]
@@ -122,12 +128,12 @@ let sat_stage2 = vdd_end - vpg - sqrt(((vov + abs(vov)) / 2)^2 + floor2) - 0.05
 let vov = vnb - vth_sk
 let sat_sink = vpg - sqrt(((vov + abs(vov)) / 2)^2 + floor2) - 0.05
 
-let vov = vdd_end - vpg - abs(vth_ma)
-let sat_mirror_a = vdd_end - va - sqrt(((vov + abs(vov)) / 2)^2 + floor2) - 0.05
-let vov = vdd_end - vpg - abs(vth_mb)
-let sat_mirror_b = vdd_end - vb - sqrt(((vov + abs(vov)) / 2)^2 + floor2) - 0.05
-let vov = vdd_end - vpg - abs(vth_mo)
-let sat_mirror_out = vdd_end - vno - sqrt(((vov + abs(vov)) / 2)^2 + floor2) - 0.05
+let vov = vsa - vpg - abs(vth_ma)
+let sat_mirror_a = vsa - va - sqrt(((vov + abs(vov)) / 2)^2 + floor2) - 0.05
+let vov = vsb - vpg - abs(vth_mb)
+let sat_mirror_b = vsb - vb - sqrt(((vov + abs(vov)) / 2)^2 + floor2) - 0.05
+let vov = vso - vpg - abs(vth_mo)
+let sat_mirror_out = vso - vno - sqrt(((vov + abs(vov)) / 2)^2 + floor2) - 0.05
 
 * ------------------------------------------------------------------------------
 * Offset and hold

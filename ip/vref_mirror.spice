@@ -9,20 +9,28 @@
 * ------------------------------------------------------------------------------
 
 * 22/6 um, an area of 132 um2 for the legs' mismatch drift over temperature
-* and L = 6 um for the output resistance. PG sits 0.52 to 0.90 V, above the
+* and L = 6 um for the output resistance. PG sits 0.39 to 0.78 V, above the
 * second stage's sink.
-XMA  DA   PG VDD VDD sg13_lv_pmos w=22u l=6u
-XMB  DB   PG VDD VDD sg13_lv_pmos w=22u l=6u
+XMA  DA   PG SA  VDD sg13_lv_pmos w=22u l=6u
+XMB  DB   PG SB  VDD sg13_lv_pmos w=22u l=6u
 
 * output leg, two units for 2I into R3
-XMO1 NO   PG VDD VDD sg13_lv_pmos w=22u l=6u
-XMO2 NO   PG VDD VDD sg13_lv_pmos w=22u l=6u
+XMO1 NO   PG SO  VDD sg13_lv_pmos w=22u l=6u
+XMO2 NO   PG SO  VDD sg13_lv_pmos w=22u l=6u
 
-* 12 kOhm lifts the output drain above VREF towards the core legs' drains, so
-* the three legs' gds/I track. PSRR at 1 kHz peaks near this value. More lift
-* leaves the output leg near triode at 1.08 V and 125 C, less loses the cold
-* match.
-XRX  NO   DOUT VSS rppd w=1u l=46.5u
+* Source degeneration, 30 kOhm a unit (gm R about 2). It cuts the legs'
+* flicker noise and threshold mismatch by about 3 and raises their output
+* resistance, at 0.11 V of headroom. Leg A keeps about 60 mV of margin at
+* 1.08 V and -40 C.
+XRSA  VDD  SA   VSS rppd w=0.5u l=58u
+XRSB  VDD  SB   VSS rppd w=0.5u l=58u
+XRSO1 VDD  SO   VSS rppd w=0.5u l=58u
+XRSO2 VDD  SO   VSS rppd w=0.5u l=58u
+
+* 2.6 kOhm lift of the output drain. With degenerated legs the residual
+* gds mismatch to the core legs changes sign between -40 and 125 C, and this
+* value balances the 1 kHz rejection at the two ends.
+XRX  NO   DOUT VSS rppd w=1u l=10u
 
 * ------------------------------------------------------------------------------
 * Bypass

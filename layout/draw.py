@@ -358,7 +358,9 @@ UNIT_W           = 22.0     # um, one PMOS unit
 UNIT_L           = 6.0      # um
 FINGERS_PER_UNIT = 2        # even, so that every leg splits about the centre
 SERIES_W         = 1.0      # um, output-leg rppd
-SERIES_L         = 46.5     # um, 0 leaves the resistor out and joins NO to DOUT
+SERIES_L         = 10.0     # um, 0 leaves the resistor out and joins NO to DOUT
+DEGEN_W          = 0.5      # um, source rppd of each unit
+DEGEN_L          = 58.0     # um
 CBYP_SIDE        = 36.0     # um, cap_cmim from PG to VDD
 
 # placement
@@ -370,8 +372,12 @@ GATE_BUS_W  = 0.5     # Metal1 PG bus over the gate heads
 CAP_GAP     = 6.0     # row to the bypass capacitor
 CONT        = 0.16
 
-DRAIN_NET = {"A": "DA", "B": "DB", "OUT": "NO", "DUMMY": "VDD"}
-BUS_ORDER = ("VDD", "DA", "DB", "NO")    # from the row downwards
+SOURCE_NET = {"A": "SA", "B": "SB", "OUT": "SO", "DUMMY": "VDD"}
+DRAIN_NET  = {"A": "DA", "B": "DB", "OUT": "NO", "DUMMY": "VDD"}
+BUS_ORDER  = ("VDD", "SA", "SB", "SO", "DA", "DB", "NO")    # from the row downwards
+DEGEN_NETS = ("SA", "SB", "SO", "SO")                      # source resistors, top down
+DEGEN_PITCH = 2.0     # um between the source resistors
+DEGEN_STEP  = 2.5     # um, each resistor set right of the one above
 
 
 # ------------------------------------------------------------------------------
@@ -429,7 +435,7 @@ def draw_mirror(layout):
         place(finger, x, 0)
 
         # sources on the left strip, drains on the right
-        for strip, net in zip(strip_x, ("VDD", DRAIN_NET[leg])):
+        for strip, net in zip(strip_x, (SOURCE_NET[leg], DRAIN_NET[leg])):
             xs = x + strip
             bottom = bus_y[net] - 0.2
             box("Metal1", xs - STRIP_W / 2, bottom, xs + STRIP_W / 2, 0.3)
@@ -520,9 +526,38 @@ def draw_mirror(layout):
     else:
         label("Metal2", "DOUT", pitch, bus_y["NO"])
 
+    # Source resistors below, each end on Metal3 to its bus, so the risers
+    # cross the Metal2 buses
+    def via2(x, y):
+        half = VIA / 2
+        box("Via2", x - half, y - half, x + half, y + half)
+
+    def riser(x, y_from, y_to):
+        via1(x, y_from)
+        via2(x, y_from)
+        box("Metal2", x - PAD / 2, y_from - PAD / 2, x + PAD / 2, y_from + PAD / 2)
+        box("Metal3", x - 0.15, min(y_from, y_to) - PAD / 2, x + 0.15,
+            max(y_from, y_to) + PAD / 2)
+        via2(x, y_to)
+
+    degen = layout.create_cell("rppd", "SG13_dev", {
+        "w": f"{DEGEN_W:g}u", "l": f"{DEGEN_L:g}u"})
+    degen_heads = sorted(db.Region(degen.begin_shapes_rec(layer["Metal1"])).merged().each(),
+                         key=lambda p: p.bbox().bottom)
+    top_y = (bus_y[BUS_ORDER[-1]] - 2.5 - 3.0) if SERIES_L > 0 else bus_y[BUS_ORDER[-1]] - 3.0
+    for index, net in enumerate(DEGEN_NETS):
+        y = top_y - index * DEGEN_PITCH
+        x = 4.0 + index * DEGEN_STEP
+        place(degen, x, y + DEGEN_W, 270)
+        middle = y + DEGEN_W / 2
+        head_in = x + degen_heads[0].bbox().center().y * layout.dbu
+        head_out = x + degen_heads[-1].bbox().center().y * layout.dbu
+        riser(head_in, middle, bus_y[net])
+        riser(head_out, middle, bus_y["VDD"])
+
     # substrate tie for VSS
     sub = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
-    sub_y = bus_y[BUS_ORDER[-1]] - 6.0 if SERIES_L > 0 else bus_y[BUS_ORDER[-1]] - 3.0
+    sub_y = top_y - len(DEGEN_NETS) * DEGEN_PITCH - 2.0
     place(sub, 0.0, sub_y)
     label("Metal1", "VSS", 0.5, sub_y + 0.5)
 
@@ -530,6 +565,8 @@ def draw_mirror(layout):
     label("Metal2", "VDD", pitch / 2, bus_y["VDD"])
     label("Metal2", "DA", pitch / 2, bus_y["DA"])
     label("Metal2", "DB", pitch / 2, bus_y["DB"])
+    for net in ("SA", "SB", "SO"):
+        label("Metal2", net, pitch / 2, bus_y[net])
     if SERIES_L > 0:
         label("Metal2", "NO", pitch / 2, bus_y["NO"])
     label("Metal1", "PG", (first + last) / 2, gate_y)

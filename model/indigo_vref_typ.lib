@@ -11,20 +11,20 @@
 + r0             = 36691.02229
 + r_tc1          = 0.0001593162199
 + r_tc2          = 3.961843641e-07
-+ offset         = 0.0002409800741
-+ offset_tc1     = 1.088492543e-06
-+ offset_tc2     = 2.353741162e-09
-+ offset_line    = 0.0002698346949
++ offset         = 5.108069024e-05
++ offset_tc1     = 2.88786079e-07
++ offset_tc2     = 1.555801676e-09
++ offset_line    = 0.0003513282822
 + tap            = 0.5897435897
 + offset_gain    = 1.263303009
-+ mirror         = 1.995895877
-+ mirror_tc1     = 1.50906956e-06
-+ mirror_tc2     = 4.369016702e-08
-+ line           = 0.003557115681
-+ vds_slope      = 0.02307234217
-+ vds_slope_tc   = -5.137557358e-05
-+ vds_slope_tc2  = 1.668531583e-07
-+ vds_slope_line = -0.04546481664
++ mirror         = 1.999821662
++ mirror_tc1     = -5.092915559e-06
++ mirror_tc2     = 4.318879496e-08
++ line           = -0.0004163579895
++ vds_slope      = 0.01036925561
++ vds_slope_tc   = -9.640856559e-06
++ vds_slope_tc2  = 6.598834973e-08
++ vds_slope_line = -0.02283233584
 + r3_code0       = 64165.99848
 + step0          = 264.603909
 + step1          = 529.001333
@@ -36,4 +36,4 @@
 + switch_tc1     = 0.09574064609
 + switch_tc2     = 0.0001641930443
 + switch_line    = -15.05427573
-+ idd_rest       = 1.181769015e-05
++ idd_rest       = 1.223613595e-05

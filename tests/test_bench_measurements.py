@@ -161,7 +161,7 @@ FIGURES = {
     "idd": ["idd_ua"],
     "stability": ["pm_deg"],
     "startup_ramp": ["ramp10_end", "ramp1m_end", "settle_us", "overshoot_pct", "idd_peak_ua"],
-    "startup_held": ["pglow_end", "ab200_end", "ab600_end"],
+    "startup_held": ["pglow_end", "nblow_end", "ab200_end", "ab600_end"],
     "vref": ["vref", "sat_pair", "sat_tail", "sat_load", "sat_stage2", "sat_sink",
              "sat_mirror_a", "sat_mirror_b", "sat_mirror_out", "offset_mv", "holdb_mv"],
 }
@@ -341,7 +341,9 @@ def test_stability_loop_below_unity_prints_no_margin(tmp_path):
 # startup
 # ------------------------------------------------------------------------------
 
-SETTLE_US = 5 * math.log(100)
+# 5 us time constant after the 10 us ramp, counted from the start of the ramp
+RAMP_US = 10.0
+SETTLE_US = RAMP_US + 5 * math.log(100)
 
 
 def last_exit(tau, ring, band=0.01, stop=140e-6, step=1e-9):
@@ -372,6 +374,7 @@ def overshoot(tau, ring, stop=300e-6, step=1e-9):
 
 def test_startup_settles_from_end_of_ramp(tmp_path):
     # 5 us time constant from the end of the ramp, 1 % after 5 ln 100 us
+    # more
     log = clean(simulate("startup_ramp", "bench_startup_ramp.sp", tmp_path))
     assert figure(log, "settle_us") == pytest.approx(SETTLE_US, abs=0.3)
     assert figure(log, "ramp10_end") == pytest.approx(0.501, abs=1e-6)
@@ -388,8 +391,8 @@ def test_startup_peak_supply_current(tmp_path):
 def test_startup_settle_counts_last_exit_from_band(tmp_path):
     # The ringing enters the 1 % band first at 2.5 us and leaves it last near
     # 45 us. Its first peak is about 73 % above the end value.
-    expected = last_exit(10e-6, 100e3) * 1e6
-    assert expected > 40
+    expected = RAMP_US + last_exit(10e-6, 100e3) * 1e6
+    assert expected > 50
     log = clean(simulate("startup_ramp", "bench_startup_ramp.sp", tmp_path,
                          tau="10u", ring="100k"))
     assert figure(log, "settle_us") == pytest.approx(expected, abs=0.3)
@@ -415,7 +418,7 @@ def test_startup_failed_ramp_fails(tmp_path):
 
 
 def test_startup_held_end_values(tmp_path):
-    values = {"pglow": 0.481, "ab200": 0.524, "ab300": 0.497, "ab400": 0.510,
+    values = {"pglow": 0.481, "nblow": 0.492, "ab200": 0.524, "ab300": 0.497, "ab400": 0.510,
               "ab500": 0.276, "ab600": 0.499}
     log = clean(simulate("startup_held", "bench_startup_held.sp", tmp_path,
                          **{f"end_{run}": value for run, value in values.items()}))
@@ -438,7 +441,8 @@ def margin(vds, vgs, vth, ut, rule=0.05):
 
 VREF_NETS = {"v_ref": 0.501, "v_a": 0.62, "v_b": 0.6204, "v_pg": 0.70, "v_ta": 0.37,
              "v_tb": 0.3702, "v_hold": 1.1995, "v_nt": 0.28, "v_nd": 0.74, "v_n1": 0.73,
-             "v_nb": 0.15, "v_no": 0.59, "v_ut": 0.025865}
+             "v_nb": 0.15, "v_no": 0.59, "v_sa": 1.09, "v_sb": 1.089, "v_so": 1.088,
+             "v_ut": 0.025865}
 
 
 def expected_margins(log, nets, vdd=1.2):
@@ -447,16 +451,18 @@ def expected_margins(log, nets, vdd=1.2):
            ("p1", "p2", "tl", "ld", "s2", "sk", "ma", "mb", "mo")}
     pair = min(margin(nets["v_nd"] - nets["v_nt"], nets["v_ta"] - nets["v_nt"], vth["p1"], ut),
                margin(nets["v_n1"] - nets["v_nt"], nets["v_tb"] - nets["v_nt"], vth["p2"], ut))
-    source_gate = vdd - nets["v_pg"]
     return {
         "sat_pair": pair,
         "sat_tail": margin(nets["v_nt"], nets["v_nb"], vth["tl"], ut),
         "sat_load": margin(vdd - nets["v_n1"], vdd - nets["v_nd"], vth["ld"], ut),
         "sat_stage2": margin(vdd - nets["v_pg"], vdd - nets["v_n1"], vth["s2"], ut),
         "sat_sink": margin(nets["v_pg"], nets["v_nb"], vth["sk"], ut),
-        "sat_mirror_a": margin(vdd - nets["v_a"], source_gate, vth["ma"], ut),
-        "sat_mirror_b": margin(vdd - nets["v_b"], source_gate, vth["mb"], ut),
-        "sat_mirror_out": margin(vdd - nets["v_no"], source_gate, vth["mo"], ut),
+        "sat_mirror_a": margin(nets["v_sa"] - nets["v_a"], nets["v_sa"] - nets["v_pg"],
+                               vth["ma"], ut),
+        "sat_mirror_b": margin(nets["v_sb"] - nets["v_b"], nets["v_sb"] - nets["v_pg"],
+                               vth["mb"], ut),
+        "sat_mirror_out": margin(nets["v_so"] - nets["v_no"], nets["v_so"] - nets["v_pg"],
+                                 vth["mo"], ut),
     }
 
 
@@ -483,6 +489,8 @@ def test_vref_offset_sign_follows_nodes(tmp_path):
     {"v_pg": 0.30, "v_no": 0.95},
     {"v_a": 0.95},
     {"v_b": 0.95},
+    {"v_sa": 0.80},
+    {"v_so": 0.70, "v_sb": 1.15},
 ])
 def test_vref_saturation_margins(changes, tmp_path):
     # Each case moves one device near or out of saturation, in strong or in

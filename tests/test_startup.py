@@ -7,7 +7,7 @@ import pytest
 from indigo_vref.startup import CENTRE, StartupError, farthest, figures
 from indigo_vref.trim import TrimError
 
-HELD = {"pglow": 0.498, "ab200": 0.503, "ab300": 0.497, "ab400": 0.504,
+HELD = {"pglow": 0.498, "nblow": 0.502, "ab200": 0.503, "ab300": 0.497, "ab400": 0.504,
         "ab500": 0.496, "ab600": 0.499}
 
 
@@ -65,7 +65,7 @@ def test_figures_of_a_good_sample():
     assert result["idd_peak_ua"] == pytest.approx(72.9)
 
 
-@pytest.mark.parametrize("run", ["ramp10", "ramp1m", "pglow", "ab600"])
+@pytest.mark.parametrize("run", ["ramp10", "ramp1m", "pglow", "nblow", "ab600"])
 def test_stuck_run_sets_vref_end(run):
     if run.startswith("ramp"):
         settle = None if run == "ramp10" else 6.0

@@ -8,7 +8,7 @@ WINDOW = (0.480, 0.525)
 CENTRE = (WINDOW[0] + WINDOW[1]) / 2
 
 RAMP_RUNS = ("ramp10", "ramp1m")
-HELD_RUNS = ("pglow", "ab200", "ab300", "ab400", "ab500", "ab600")
+HELD_RUNS = ("pglow", "nblow", "ab200", "ab300", "ab400", "ab500", "ab600")
 
 
 class StartupError(TrimError):

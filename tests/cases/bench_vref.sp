@@ -21,6 +21,9 @@
 .param v_n1   = 0.73
 .param v_nb   = 0.15
 .param v_no   = 0.59
+.param v_sa   = 1.09
+.param v_sb   = 1.089
+.param v_so   = 1.088
 .param v_ut   = 0.025865
 
 * ------------------------------------------------------------------------------
@@ -51,6 +54,9 @@ VNB  NB  VSS {v_nb}
 
 .subckt stub_mirror VSS
 VNO  NO  VSS {v_no}
+VSA  SA  VSS {v_sa}
+VSB  SB  VSS {v_sb}
+VSO  SO  VSS {v_so}
 .ends stub_mirror
 
 .subckt stub_top VDD VSS VREF
@@ -83,15 +89,18 @@ VRPG  RPG 0 {v_pg}
 VRA   RA  0 {v_a}
 VRB   RB  0 {v_b}
 VRNO  RNO 0 {v_no}
+VRSA  RSA 0 {v_sa}
+VRSB  RSB 0 {v_sb}
+VRSO  RSO 0 {v_so}
 
-XRP1  RND RTA RNT 0   sg13_lv_nmos w=80u l=4u
-XRP2  RN1 RTB RNT 0   sg13_lv_nmos w=80u l=4u
+XRP1  RND RTA RNT 0   sg13_lv_nmos w=120u l=6u
+XRP2  RN1 RTB RNT 0   sg13_lv_nmos w=120u l=6u
 XRT   RNT RNB 0   0   sg13_lv_nmos w=32u l=8u
-XRL   RN1 RND VDD VDD sg13_lv_pmos w=4u l=4u
+XRL   RN1 RND VDD VDD sg13_lv_pmos w=16u l=16u
 XR6   RPG RN1 VDD VDD sg13_lv_pmos w=4u l=4u
 XR7   RPG RNB 0   0   sg13_lv_nmos w=32u l=8u
-XRMA  RA  RPG VDD VDD sg13_lv_pmos w=22u l=6u
-XRMB  RB  RPG VDD VDD sg13_lv_pmos w=22u l=6u
-XRMO  RNO RPG VDD VDD sg13_lv_pmos w=22u l=6u
+XRMA  RA  RPG RSA VDD sg13_lv_pmos w=22u l=6u
+XRMB  RB  RPG RSB VDD sg13_lv_pmos w=22u l=6u
+XRMO  RNO RPG RSO VDD sg13_lv_pmos w=22u l=6u
 
 .end
