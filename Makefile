@@ -39,7 +39,8 @@ run: derive sim
 derive:
 	python3 -m indigo_vref.derivation
 
-sim:
+# both layouts, the core's extraction and the compiled model it loads
+sim: extract model
 	signoff sim $(CONFIG) vref --corner $(CORNER) --samples 0 --out $(BUILD)/sim
 
 # ------------------------------------------------------------------------------
@@ -138,6 +139,22 @@ crossings: extract model
 # trimmed error over 200 mismatch samples at two corners
 mismatch-200: extract model
 	python3 benches/mismatch.py --samples 200
+
+# VREF spread and trimmed error with the mismatch of one block at a time, 20
+# samples at typ, two at a time
+.PHONY: mismatch-budget
+mismatch-budget: extract model
+	python3 benches/mismatch_budget.py --jobs 2
+
+# AC rejection at 100 Hz beside a 100 Hz ripple (about 20 ms of transient) at
+# the five corners, nominal sample; no row uses the bench, so signoff run
+# leaves it out
+.PHONY: psrr-100hz
+psrr-100hz: extract model
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) psrr_100hz --corner $$corner --samples 0 \
+	    --out $(BUILD)/psrr_100hz/$$corner || exit 1; \
+	done
 
 LADDER_DIR     ?= $(BUILD)/ladder
 LADDER_CORNERS  = tt,typ,27,1.20 ss,wcs,-40,1.08 ff,bcs,125,1.32
