@@ -157,9 +157,11 @@ def test_unknown_param_is_refused():
 
 FIGURES = {
     "tempco": ["box_ppm"],
-    "psrr": ["psrr_1k_db", "psrr_10m_db"],
+    "psrr": ["vref_op", "psrr_1k_db", "psrr_1k_ac_db", "psrr_1k_tran_db", "psrr_1k_gap_db",
+             "psrr_10m_db", "psrr_dc_db", "line_reg_pct_v", "psrr_worst_db", "psrr_worst_hz",
+             "psrr_worst_tran_db", "psrr_worst_gap_db"],
     "idd": ["idd_ua"],
-    "stability": ["pm_deg"],
+    "stability": ["vref_op", "pm_deg", "ugf_hz", "dc_gain_db", "loop_1k_db"],
     "startup_ramp": ["ramp10_end", "ramp1m_end", "settle_us", "overshoot_pct", "idd_peak_ua"],
     "startup_held": ["pglow_end", "nblow_end", "ab200_end", "ab600_end"],
     "vref": ["vref", "sat_pair", "sat_tail", "sat_load", "sat_stage2", "sat_sink",
@@ -217,18 +219,41 @@ def test_tempco_short_sweep_fails(tmp_path):
 # psrr
 # ------------------------------------------------------------------------------
 
+PSRR_FIGURES = FIGURES["psrr"]
+
+# The sweep of the bench: 20 points a decade from 10 Hz to 100 MHz
+SWEEP = [10 * 10 ** (k / 20) for k in range(141)]
+
+
+def rejection_db(ratio):
+    return -20 * math.log10(abs(ratio))
+
+
 def divider_rejection(frequency):
     omega = 2 * math.pi * frequency
     top = 1 / (1 / 99e3 + 1j * omega * 1e-12)
     bottom = 1 / (1 / 1e3 + 1j * omega * 9e-12)
-    return -20 * math.log10(abs(bottom / (top + bottom)))
+    return rejection_db(bottom / (top + bottom))
+
+
+def peak_rejection(frequency):
+    # bench_psrr_peak.sp: 99k over 1k, 1k + 1 mH + 2.533 nF across the top
+    omega = 2 * math.pi * frequency
+    branch = 1e3 + 1j * omega * 1e-3 + 1 / (1j * omega * 2.533029e-9)
+    top = 1 / (1 / 99e3 + 1 / branch)
+    return rejection_db(1e3 / (top + 1e3))
+
+
+def supply_node(vdd, load=100e3):
+    """The VDD node behind the 10 Ohm source resistance."""
+    return vdd * load / (load + 10)
 
 
 def test_psrr_divider(tmp_path):
     # 40 dB at 1 kHz, 25.4 dB at 10 MHz and 20.1 dB at 100 MHz
     log = clean(simulate("psrr", "bench_psrr.sp", tmp_path))
-    # The transient operating point lands within 0.05 % of the DC solution
-    assert figure(log, "vref_op") == pytest.approx(1.2 * 1e3 / 100.01e3, rel=5e-4)
+    # Newton's operating point is the DC solution
+    assert figure(log, "vref_op") == pytest.approx(1.2 * 1e3 / 100.01e3, rel=1e-6)
     assert figure(log, "psrr_1k_ac_db") == pytest.approx(40.0, abs=0.02)
     assert figure(log, "psrr_1k_tran_db") == pytest.approx(40.0, abs=0.05)
     assert figure(log, "psrr_1k_db") == pytest.approx(40.0, abs=0.05)
@@ -236,12 +261,49 @@ def test_psrr_divider(tmp_path):
     assert figure(log, "psrr_10m_db") == pytest.approx(divider_rejection(10e6), abs=0.02)
     assert figure(log, "psrr_worst_db") == pytest.approx(divider_rejection(100e6), abs=0.02)
     assert figure(log, "psrr_worst_hz") == pytest.approx(100e6, rel=1e-6)
+    assert figure(log, "psrr_worst_tran_db") == pytest.approx(divider_rejection(100e6),
+                                                               abs=0.02)
+    assert figure(log, "psrr_worst_gap_db") < 0.02
+
+
+def test_psrr_divider_dc_and_line_regulation(tmp_path):
+    # 1/100 at DC: 40 dB, and VREF in proportion to VDD, so 100 %/VDD
+    log = clean(simulate("psrr", "bench_psrr.sp", tmp_path))
+    assert figure(log, "psrr_dc_db") == pytest.approx(40.0, abs=1e-3)
+    assert figure(log, "line_reg_pct_v") == pytest.approx(100 / supply_node(1.2), rel=1e-4)
+
+
+@pytest.mark.parametrize("k1", ["1m", "-1m"])
+def test_psrr_line_regulation_keeps_its_sign(k1, tmp_path):
+    # VREF = 0.5 V + k1 (VDD - 1.2 V): 60 dB either way, +-0.2 %/V
+    log = clean(simulate("psrr", "bench_psrr_line.sp", tmp_path, k1=k1))
+    sign = -1 if k1.startswith("-") else 1
+    assert figure(log, "vref_op") == pytest.approx(0.5 + sign * 1e-3 * (supply_node(1.2) - 1.2),
+                                                   abs=1e-7)
+    assert figure(log, "psrr_dc_db") == pytest.approx(60.0, abs=1e-3)
+    assert figure(log, "line_reg_pct_v") == pytest.approx(sign * 0.2, rel=1e-3)
+
+
+def test_psrr_dc_is_taken_across_10_mv(tmp_path):
+    # With a square term the two operating points, 10 mV apart, see the
+    # secant, 3.9e-3, where the AC sees the slope at VDD, -1.12e-3.
+    log = clean(simulate("psrr", "bench_psrr_line.sp", tmp_path, k1="-1m", k2=0.5))
+
+    def vref(vdd):
+        return 0.5 - 1e-3 * (vdd - 1.2) + 0.5 * (vdd - 1.2) ** 2
+
+    low, high = supply_node(1.2), supply_node(1.21)
+    secant = (vref(high) - vref(low)) / (high - low)
+    slope = -1e-3 + 2 * 0.5 * (low - 1.2)
+    assert figure(log, "psrr_dc_db") == pytest.approx(rejection_db(secant), abs=1e-3)
+    assert figure(log, "line_reg_pct_v") == pytest.approx(100 * secant / vref(low), rel=1e-3)
+    assert figure(log, "psrr_1k_ac_db") == pytest.approx(rejection_db(slope), abs=1e-3)
 
 
 def test_psrr_gain_reads_negative(tmp_path):
     log = clean(simulate("psrr", "bench_psrr_gain.sp", tmp_path))
     for name in ("psrr_1k_ac_db", "psrr_1k_tran_db", "psrr_1k_db", "psrr_10m_db",
-                 "psrr_worst_db"):
+                 "psrr_worst_db", "psrr_worst_tran_db", "psrr_dc_db"):
         assert figure(log, name) == pytest.approx(-20 * math.log10(2), abs=0.02)
 
 
@@ -253,12 +315,63 @@ def test_psrr_worst_dip_either_order(rlow, rhigh, frequency, tmp_path):
     assert figure(log, "psrr_worst_db") < 0.5
 
 
-def test_psrr_judges_lower_of_ac_and_ripple(tmp_path):
-    # At 1 kHz the LC branches make the AC and the ripple figures equal, so
-    # the judged figure is the lower one whichever it is.
+def test_psrr_worst_frequency_ripple(tmp_path):
+    # The damped LC leaves 6 dB at 100 kHz, a point of the sweep, and the
+    # ripple there settles within the 20 us before its two periods.
+    expected = min(SWEEP, key=peak_rejection)
+    assert expected == pytest.approx(100e3, rel=1e-9)
+    log = clean(simulate("psrr", "bench_psrr_peak.sp", tmp_path))
+    assert figure(log, "psrr_worst_hz") == pytest.approx(expected, rel=1e-6)
+    assert figure(log, "psrr_worst_db") == pytest.approx(peak_rejection(expected), abs=0.01)
+    assert figure(log, "psrr_worst_tran_db") == pytest.approx(peak_rejection(expected), abs=0.02)
+    assert figure(log, "psrr_worst_gap_db") < 0.02
+
+
+def test_psrr_judged_figure_is_the_ripple(tmp_path):
+    # The LC branches ring for tens of ms after the supply's step, so at
+    # 1 kHz the ripple read from zero and the AC differ: the judged figure is
+    # the ripple's, and the gap is that difference.
     log = clean(simulate("psrr", "bench_psrr_dips.sp", tmp_path))
-    lower = min(figure(log, "psrr_1k_ac_db"), figure(log, "psrr_1k_tran_db"))
-    assert figure(log, "psrr_1k_db") == pytest.approx(lower, abs=1e-9)
+    ac, ripple = figure(log, "psrr_1k_ac_db"), figure(log, "psrr_1k_tran_db")
+    assert abs(ac - ripple) > 1
+    assert figure(log, "psrr_1k_db") == pytest.approx(ripple, abs=1e-9)
+    assert figure(log, "psrr_1k_gap_db") == pytest.approx(abs(ac - ripple), abs=1e-4)
+
+
+def seed_ratio(frequency):
+    # bench_psrr_seed.sp running: VREF = X / 2 + VDD / 1000, with X fed from
+    # VDD through 1 nF into 1 nF and 0.75 mS
+    omega = 2 * math.pi * frequency
+    x = 1j * omega * 1e-9 / (1j * omega * 2e-9 + 0.75e-3)
+    return 1e-3 + 0.5 * x
+
+
+def test_psrr_newton_from_the_seed_lands_running(tmp_path):
+    # Newton from zero would stay at rest; from the transient's seed it finds
+    # the running state, and the figures are those of that state.
+    log = clean(simulate("psrr", "bench_psrr_seed.sp", tmp_path, nseeds=1))
+    vdd = supply_node(1.2)
+    assert figure(log, "vref_op") == pytest.approx(0.5 + 1e-3 * vdd, abs=1e-6)
+    assert figure(log, "psrr_dc_db") == pytest.approx(60.0, abs=1e-3)
+    assert figure(log, "line_reg_pct_v") == pytest.approx(0.1 / (0.5 + 1e-3 * vdd), rel=1e-3)
+    assert figure(log, "psrr_1k_ac_db") == pytest.approx(rejection_db(seed_ratio(1e3)), abs=0.01)
+    assert figure(log, "psrr_1k_gap_db") < 0.1
+
+
+def test_psrr_unseeded_newton_at_rest_prints_nothing(tmp_path):
+    # Without the seed Newton lands at rest, 0.5 V from the transient's VREF
+    log = simulate("psrr", "bench_psrr_seed.sp", tmp_path, nseeds=0)
+    assert "did not land in the transient's state" in log
+    for name in PSRR_FIGURES:
+        assert_failed(log, name)
+
+
+def test_psrr_operating_point_that_fails_prints_nothing(tmp_path):
+    # VREF between two capacitors: the transient runs, Newton cannot
+    log = simulate("psrr", "bench_psrr_floating.sp", tmp_path)
+    assert "did not land in the transient's state" in log
+    for name in PSRR_FIGURES:
+        assert_failed(log, name)
 
 
 # ------------------------------------------------------------------------------
@@ -312,6 +425,30 @@ def test_stability_two_pole_loop(tmp_path):
     assert figure(log, "dc_gain_db") == pytest.approx(60.0, abs=0.05)
     assert abs(figure(log, "dc_phase")) < 2.0
     assert figure(log, "vref_op") == pytest.approx(0.5, abs=1e-6)
+
+
+def test_stability_loop_gain_at_1k(tmp_path):
+    # 20 dB a decade above the 100 Hz pole: 40 dB at 1 kHz
+    log = clean(simulate("stability", "bench_stability.sp", tmp_path))
+    expected = 20 * math.log10(abs(loop_gain(1e3)))
+    assert expected == pytest.approx(39.96, abs=0.01)
+    assert figure(log, "loop_1k_db") == pytest.approx(expected, abs=0.05)
+
+
+def test_stability_newton_from_the_seed_lands_running(tmp_path):
+    # VREF at rest would be 0; from the seed the loop is read as without it
+    log = clean(simulate("stability", "bench_stability_seed.sp", tmp_path, nseeds=1))
+    crossing = unity_crossing()
+    assert figure(log, "vref_op") == pytest.approx(0.5, abs=1e-6)
+    assert figure(log, "pm_deg") == pytest.approx(180 + math.degrees(cmath.phase(
+        loop_gain(crossing))), abs=1.0)
+
+
+def test_stability_unseeded_newton_at_rest_prints_nothing(tmp_path):
+    log = simulate("stability", "bench_stability_seed.sp", tmp_path, nseeds=0)
+    assert "did not land in the transient's state" in log
+    for name in FIGURES["stability"]:
+        assert_failed(log, name)
 
 
 def test_stability_positive_feedback_shows_in_dc_phase(tmp_path):
