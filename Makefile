@@ -156,6 +156,15 @@ psrr-100hz: extract model
 	    --out $(BUILD)/psrr_100hz/$$corner || exit 1; \
 	done
 
+# node capacitances, transconductances and poles of the loop at the five
+# corners, nominal sample
+.PHONY: loop-budget
+loop-budget: extract model
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) loop_budget --corner $$corner --samples 0 \
+	    --out $(BUILD)/loop_budget/$$corner | head -n 1 || exit 1; \
+	done
+
 LADDER_DIR     ?= $(BUILD)/ladder
 LADDER_CORNERS  = tt,typ,27,1.20 ss,wcs,-40,1.08 ff,bcs,125,1.32
 

@@ -570,3 +570,38 @@ a negative figure fails.
 
 Fix: settle_us is counted from the start of the 10 us ramp, which adds the
 ramp's 10 us to every figure.
+
+39. AC figure at 1 kHz that depended on the operating point
+===========================================================
+
+The psrr deck's AC after ngspice's transient operating point (optran) read
+48.4 dB at 1 kHz at typ_1p20V_27C, where the 1 kHz ripple transient read
+53.7 dB, and 49.5 dB at 100 Hz against 59.5 dB. At slow_1p08V_m40C it read
+high instead (69.5 dB at 100 Hz against 44.5 dB). The optran end state
+matched a Newton operating point to microvolts on every net, so the state
+was right and the linearisation after optran was wrong. This was the open
+item psrr_ac_1k.
+
+Fix: the psrr, stability and noise decks reach the running state by a 1 ms
+transient from zero, seed a DC operating point with it through .nodeset on
+the nets of the top cell, the amplifier and the start-up, and solve it with
+Newton and then gmin stepping, with source stepping and the transient
+fallback off. A point more than 1 mV from the transient on any seeded net
+prints no figure. The AC at 1 kHz now agrees with the ripple transient
+within 0.04 dB at the five corners, and at 100 Hz within 0.04 dB
+(``make psrr-100hz``). The phase margin moved by 0.04 deg at typ.
+
+40. Newton stalls on the core's dummy devices
+=============================================
+
+A plain Newton operating point failed on the extracted core at every corner
+but slow_1p08V_m40C, from any seed. The 40 dummy npn13G2 of the array ring
+have every terminal on VSS, and ngspice's VBIC with the kit's
+quasi-saturation parameters (rci, vo, hrcf) does not converge at zero bias.
+A single such device reproduces it, and Newton converges on the whole macro
+once the dummies are left out of a scratch copy of the netlist. The dummies
+carry no current.
+
+Fix: the seeded operating point allows gmin stepping after Newton (note 39).
+At typ, the netlist without the dummies under plain Newton gives the noise
+bench's figure to eight digits (709.62335 against 709.62334 nV/rtHz).
