@@ -118,7 +118,7 @@ signoff: extract model
 
 # every bench at the five corners, nominal sample only
 benches: extract model
-	@for bench in vref tempco stability psrr idd startup derivation trim ladder model; do \
+	@for bench in vref tempco stability psrr noise idd startup derivation trim ladder model; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 \
 	      --out $(BUILD)/benches/$$bench/$$corner || exit 1; \

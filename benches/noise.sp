@@ -129,6 +129,10 @@ if $?seeded
   setplot noise1
   let freq = real(frequency)
   let density = onoise_spectrum
+  * curve for the datasheet plots
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_density.txt density
   let points = length(freq)
   let last = points - 1
 

@@ -387,3 +387,246 @@ accuracy budget. The prediction reads low by the sample's own mismatch
 slope, most for the samples with the largest error. An earlier run at
 commit 37377c3, with narrower trim switches and the code picked by the ideal
 ladder law, gave 1.121 % and 1.146 % worst.
+
+6. Review of the specified reference
+====================================
+
+The reference that met every row of the specification (commit 7f99941) was
+reviewed beyond what CI runs. The table below lists the findings and their
+cover. Figures of the present design come from ``signoff sim`` runs of the
+named bench at the five corners, nominal sample, at commit a0f8822 (the
+circuit of 2b66dee, vref_core and vref_mirror extracted), unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - RV16
+     - AC after ngspice's transient operating point read 10 dB low at
+       100 Hz at typ and 25 dB high at slow_1p08V_m40C.
+     - serious
+     - psrr, stability and noise solve a seeded DC operating point from the
+       running state before ac or noise (notes 39 and 40).
+     - psrr prints the AC and the ripple transient at 1 kHz and at the
+       worst frequency, each pair bounded by a goal of 1 dB (runs, gaps at
+       most 0.038 and 0.003 dB). ``make psrr-100hz``: gaps at most
+       0.037 dB at the five corners. Phase margin and curves redrawn.
+   * - RV17
+     - ``make run`` failed on a fresh clone for want of the extraction.
+     - serious
+     - ``make run`` builds the layouts, the extraction and the model.
+     - .ci/run runs ``make run`` on its clean checkout before
+       ``make test`` (runs).
+   * - RV18
+     - Supply rejection fell to 15.1 to 18.4 dB near 200 kHz, with the
+       amplifier biased from VDD by rhigh.
+     - serious
+     - Self-biased cascoded bias (1.7 %/V), degenerated mirror legs,
+       Cc 5.4 pF (notes 34 to 36).
+     - psrr at five corners with goals (runs). Worst 26.98 to 31.27 dB at
+       126 to 224 kHz, DC 44.0 to 60.85 dB, 1 kHz 43.51 to 59.75 dB. The
+       goals of 40 and 60 dB are missed and stand in signoff/pending.
+   * - RV19
+     - Output noise was never measured: 1.32 uV/rtHz at 1 kHz, led by the
+       4/4 um first-stage loads.
+     - serious
+     - Loads 16/16 um, pair 120/6 um, mirror degeneration (note 37).
+     - noise bench at five corners with goals (runs). 612.8 to
+       745.2 nV/rtHz at 1 kHz and 26.2 to 31.5 uVrms from 0.1 to 10 Hz.
+       Both goals are missed and stand in signoff/pending. A unit test
+       checks that one rppd and one rhigh give 4kTR within 5 %.
+   * - RV20
+     - The untrimmed sigma rose to 1.21 % and the trimmed worst reached
+       1.03 to 1.07 % at crossings with bcs passives.
+     - serious
+     - Mismatch budget by block (section 9), then degenerated mirror legs
+       and larger first-stage devices.
+     - ``make mismatch-budget`` (section 9), vref_trimmed_1pct over 20
+       samples in CI, ``make mismatch-200`` (section 5).
+   * - RV21
+     - Start-up overshoots to 75 % of the final value.
+     - minor
+     - Pending: the hold sequence changes with the enable mode.
+     - overshoot_pct is printed by the startup bench (50 to 54 % at the
+       cold corners and typ, 0 to 0.5 % hot), not yet bounded. Pending.
+   * - RV22
+     - The injection device of vref_startup is a start path that nothing
+       needs.
+     - minor
+     - Pending: decided with the restart cases of the enable mode.
+     - fault_startup_drain stays in signoff/pending. Pending.
+   * - RV23
+     - doc/crossings.rst predated the switch widening and left out the trim
+       bench.
+     - minor
+     - ``make crossings`` runs the block benches at the 40 crossings and
+       the trim bench over 20 samples at the ten process and passive pairs.
+     - doc/crossings.rst, which names its run (runs outside CI).
+   * - RV24
+     - Only vref_core and vref_mirror are drawn, with no top cell or LEF.
+     - serious
+     - Pending: the macro is drawn in the next step.
+     - Pending.
+   * - RV25
+     - The vref bench's threshold replicas restate device sizes by hand.
+     - minor
+     - A unit test finds each replica's device in ip/ by its drain and gate
+       nets and compares model, W and L.
+     - tests/test_replicas.py (runs). It failed as intended when the mirror
+       gained source degeneration, and the replicas now take their sources
+       from SA, SB and SO.
+
+7. Review of the plan for steps 4 to 6
+======================================
+
+The table below lists the findings on section 9 of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR17
+     - Larger loads built as copies would put the second pole under the
+       crossover and cost psrr_1k.
+     - serious
+     - Noise, phase margin, 1 kHz rejection and supply current budgeted
+       together (section 8). The loads grew to 16/16 um, and the second
+       stage stays eight 4/4 um units at the load's W/L and about its
+       current per unit.
+     - phase_margin at five corners (runs, 66.2 to 73.8 deg), psrr_1k
+       (runs, 43.51 dB least), supply_current (runs, 26.9 uA at typ).
+   * - DR18
+     - A bias that does not follow VDD has a zero-current state and removes
+       the only start path.
+     - serious
+     - The bias has its own start-up: with no current, XRP pulls BS low and
+       XPI injects into NB. The bias then runs with or without the core,
+       and while HOLDB is low its sink pulls PG low and starts the core.
+     - startup bench run nblow, NB held at 0 V at full supply and then
+       released, judged by startup_state over 20 samples at five corners
+       (runs).
+   * - DR19
+     - Overshoot of at most 20 % is out of reach with the present hold
+       sequence.
+     - serious
+     - Pending: the mechanism changes with the enable mode.
+     - Pending.
+   * - DR20
+     - Drawing the amplifier and the start-up hides the planted circuit
+       faults, and brings back selft=1.
+     - serious
+     - Pending: faults planted in schematic and layout script alike when
+       the blocks are drawn.
+     - Pending.
+   * - DR21
+     - CI would outgrow 45 minutes.
+     - serious
+     - The 100 Hz pair runs outside CI. Run time is given per configuration
+       in core-seconds.
+     - The README's checks section gives the core-seconds of each
+       configuration from the clean-clone run.
+
+8. Loop budget
+==============
+
+The amplifier was resized with the loop's poles in view. The table below
+gives the devices whose area changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Before
+     - Now
+   * - Input pair XM1, XM2
+     - 80/4 um, 320 um2 each
+     - 120/6 um, 720 um2 each
+   * - First-stage load XM3, XM4
+     - 4/4 um, 16 um2 each
+     - 16/16 um, 256 um2 each
+   * - Second stage XM6A to XM6H
+     - eight 4/4 um units
+     - unchanged
+   * - Bias
+     - 0.7 MOhm rhigh into a 32/8 um diode
+     - self-biased loop, five 32/8 um, one 32/2 um cascode, 47 kOhm rppd
+   * - Mirror legs
+     - 22/6 um, source on VDD
+     - 22/6 um, 30 kOhm rppd in each source
+   * - Cc
+     - 7.3 pF
+     - 5.4 pF
+
+The node figures below come from ``make loop-budget`` (the loop_budget
+deck: admittance of each node at 10 MHz, gm from the operating point) at
+commit 058a5c7, and the loop figures from the stability bench (loop broken
+at PG, after the seeded operating point) at commit a0f8822. The ND pole is
+gm3 over C(ND), and the second pole gm6 over C(N1) + C(PG).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C(ND) pF
+     - C(N1) pF
+     - C(PG) pF
+     - ND pole kHz
+     - Second pole MHz
+     - Loop gain at 1 kHz dB
+     - Phase margin deg
+   * - typ_1p20V_27C
+     - 3.17
+     - 1.03
+     - 4.02
+     - 391
+     - 2.16
+     - 42.9
+     - 71.8
+   * - slow_1p08V_m40C
+     - 3.04
+     - 0.99
+     - 4.14
+     - 366
+     - 1.86
+     - 41.3
+     - 73.8
+   * - fast_1p32V_125C
+     - 3.43
+     - 1.08
+     - 3.84
+     - 502
+     - 3.10
+     - 46.6
+     - 66.2
+   * - fs_1p08V_125C
+     - 3.28
+     - 1.05
+     - 3.85
+     - 482
+     - 2.74
+     - 44.5
+     - 67.7
+   * - fs_1p08V_m40C
+     - 3.18
+     - 1.04
+     - 3.85
+     - 414
+     - 2.28
+     - 44.7
+     - 68.3
+
+The unity-gain frequency is 114 to 218 kHz (stability bench), so the ND pole
+sits at 2.3 times it or more and the second pole at 13 times or more. The
+noise goals would need several times the first stage's area and current, which
+would bring the ND pole under the crossover (note 37).

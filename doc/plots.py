@@ -33,6 +33,7 @@ STARTUP_WINDOW_US = 60
 PLOTS = {
     "vref_temperature": ("tempco",    CORNERS,     "tempco_curve.txt"),
     "psrr_frequency":   ("psrr",      CORNERS,     "psrr_ac.txt"),
+    "noise_density":    ("noise",     CORNERS,     "noise_density.txt"),
     "loop_gain":        ("stability", CORNERS,     "loop_gain.txt"),
     "startup":          ("startup",   CORNERS,     "startup_ramp.txt"),
     "trim_error":       (None,        (),          None),
@@ -115,6 +116,9 @@ def make(plot, failures):
     elif plot == "psrr_frequency":
         curves, netlist = corner_curves(plot, plots.read_psrr, failures)
         plots.plot_psrr(curves, netlist, target)
+    elif plot == "noise_density":
+        curves, netlist = corner_curves(plot, plots.read_noise, failures)
+        plots.plot_noise(curves, netlist, target)
     elif plot == "loop_gain":
         curves, netlist = corner_curves(plot, plots.read_loop_gain, failures)
         plots.plot_loop_gain(curves, netlist, target)

@@ -7,11 +7,19 @@ import pytest
 from indigo_vref import plots
 from indigo_vref.plots import (PlotError, merge_equal, model_error_mv, netlist_blocks,
                                netlist_text, read_loop_gain, read_mismatch, read_model_points,
-                               read_psrr, read_startup, read_table, read_tempco, worst)
+                               read_noise, read_psrr, read_startup, read_table, read_tempco,
+                               worst)
 
 from support import CASES, load_module
 
 PNG = b"\x89PNG\r\n\x1a\n"
+
+# noise curve as the noise deck writes it with wrdata
+NOISE = (" frequency         density          \n"
+         " 1.0000000000e-01  4.2354387556e-05 \n"
+         " 1.0000000000e+01  4.2739640023e-06 \n"
+         " 1.0000000000e+03  7.0962334316e-07 \n"
+         " 1.0000000000e+05  4.1108166773e-07 \n")
 
 
 def load_script():
@@ -53,6 +61,41 @@ def test_startup_read_exactly_with_repeated_time():
     assert times == [0.0, 5e-6, 1e-5, 1e-5, 4e-5]
     assert vrefs == [0.0, 0.12, 0.665, 0.665, 0.502663]
     assert supplies == [0.0, 0.599, 1.198, 1.198, 1.199626]
+
+
+def noise_file(folder, text=NOISE):
+    path = folder / "noise_density.txt"
+    path.write_text(text)
+    return path
+
+
+def test_noise_curve_read_exactly_in_nv(tmp_path):
+    frequencies, densities = read_noise(noise_file(tmp_path))
+    assert frequencies == [0.1, 10.0, 1000.0, 1e5]
+    assert densities == pytest.approx([42354.387556, 4273.9640023, 709.62334316, 411.08166773],
+                                      rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("7.0962334316e-07", "nan", "not a number"),
+    ("7.0962334316e-07", "7.09x", "not a number"),
+    (" 7.0962334316e-07 ", " ", "1 fields"),
+    ("1.0000000000e+01", "1.0000000000e+04", "does not rise"),
+    ("1.0000000000e+03", "1.0000000000e+01", "does not rise"),
+    ("1.0000000000e-01", "0.0000000000e+00", "frequency 0 Hz"),
+    ("4.2739640023e-06", "-4.2739640023e-06", "density -4.27396e-06"),
+    ("4.1108166773e-07", "0.0000000000e+00", "density 0 V/rtHz at 100000 Hz"),
+    ("density", "onoise", "no column density"),
+])
+def test_garbled_noise_curve_fails(old, new, words, tmp_path):
+    assert NOISE.count(old) == 1
+    with pytest.raises(PlotError, match=words):
+        read_noise(noise_file(tmp_path, NOISE.replace(old, new)))
+
+
+def test_missing_noise_curve_fails(tmp_path):
+    with pytest.raises(PlotError, match="cannot read"):
+        read_noise(tmp_path / "noise_density.txt")
 
 
 def test_columns_found_by_name_whatever_the_case():
@@ -230,6 +273,14 @@ def test_corner_plots_are_small_pngs(tmp_path):
         check_png(tmp_path / f"{name}.png")
 
 
+def test_noise_plot_is_small_png(tmp_path):
+    frequencies, densities = read_noise(noise_file(tmp_path))
+    curves = {"typ_1p20V_27C": (frequencies, densities),
+              "fs_1p08V_125C": (frequencies, [density * 1.5 for density in densities])}
+    plots.plot_noise(curves, "schematic", tmp_path / "n.png")
+    check_png(tmp_path / "n.png")
+
+
 def test_trim_error_histogram(tmp_path):
     values = read_mismatch(CASES / "plots_values.csv", "vref_trimmed", "typ_1p20V_27C")
     samples = {"typ_1p20V_27C": values, "fs_1p08V_125C": values[::-1]}
@@ -277,6 +328,25 @@ def test_failed_run_fails_its_plot(tmp_path, monkeypatch):
     (folder / "psrr_ac.txt").write_text((CASES / "plots_psrr.txt").read_text())
     with pytest.raises(PlotError, match="exit 1"):
         script.make("psrr_frequency", failures)
+
+
+def test_noise_density_plot_from_corner_runs(tmp_path, monkeypatch):
+    script = load_script()
+    monkeypatch.setattr(script, "OUT", tmp_path)
+    monkeypatch.setattr(script, "DOC", tmp_path)
+    monkeypatch.setattr(script, "ROOT", tmp_path)
+    for corner in script.CORNERS:
+        folder = tmp_path / "noise" / corner / "spec" / "noise" / corner
+        folder.mkdir(parents=True)
+        noise_file(folder)
+        (folder / "cells.spice").write_text((CASES / "plots_cells.spice").read_text())
+    assert script.make("noise_density", {}) == tmp_path / "noise_density.png"
+    check_png(tmp_path / "noise_density.png")
+
+    # one corner's run ended badly
+    failures = {("noise", "fs_1p08V_m40C"): "signoff sim noise at fs_1p08V_m40C ended with exit 1"}
+    with pytest.raises(PlotError, match="exit 1"):
+        script.make("noise_density", failures)
 
 
 def test_curve_file_found_once(tmp_path, monkeypatch):

@@ -103,6 +103,20 @@ def read_psrr(path):
     return data["frequency"], data["rejection"]
 
 
+def read_noise(path):
+    """Frequencies and output noise density of the noise deck, in nV/rtHz."""
+    data = read_table(path, ("frequency", "density"))
+    frequencies, densities = data["frequency"], data["density"]
+    check_rising(path, frequencies, "frequency")
+    if frequencies[0] <= 0:
+        raise PlotError(f"{path}: frequency {frequencies[0]:g} Hz is not positive")
+    for frequency, density in zip(frequencies, densities):
+        if density <= 0:
+            raise PlotError(f"{path}: density {density:g} V/rtHz at {frequency:g} Hz "
+                            f"is not positive")
+    return frequencies, [density * 1e9 for density in densities]
+
+
 def read_loop_gain(path):
     data = read_table(path, ("frequency", "loop_db", "loop_ph"))
     check_rising(path, data["frequency"], "frequency")
@@ -260,6 +274,20 @@ def plot_psrr(curves, netlist, path):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize="small")
     axes.set_title(title("Supply rejection at VREF, 20 pF cap_cmim, code 16", netlist),
+                   fontsize="medium")
+    save(figure, path)
+
+
+def plot_noise(curves, netlist, path):
+    """curves maps a corner to its frequencies and density in nV/rtHz."""
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for label, (frequencies, densities) in merge_equal(curves):
+        axes.loglog(frequencies, densities, label=label)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Noise density (nV/rtHz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize="small")
+    axes.set_title(title("Output noise density at VREF, 20 pF cap_cmim, code 16", netlist),
                    fontsize="medium")
     save(figure, path)
 

@@ -13,13 +13,13 @@ The signal path is shown below.
     VDD ─┬────────┬─────────┬──────────┬─────────────── VDD
        Cbyp     MP_A      MP_B     MP_OUT x2                 vref_mirror
          └─ PG ───┴─────────┴──────────┘
-            ▲     │A        │B         └─ 12k ─ VREF ── vref_trim (R3, TRIM4..0)
+            ▲     │A        │B         └─ 2.6k ─ VREF ── vref_trim (R3, TRIM4..0)
             │   9Q ∥ R1A  R0+72Q ∥ R1B                       vref_core
             │     │TA       │TB
-            ├── vref_amp (INP = TB, INN = TA, own rhigh bias, HOLDB)
+            ├── vref_amp (INP = TB, INN = TA, self-biased, HOLDB)
             └── vref_startup (npn sense on A, injection into PG, HOLDB)
 
-While HOLDB is low the amplifier's second stage is off and its own sink, biased from its own rhigh, pulls PG low, so the core starts with or without the injection device.
+Every mirror unit has 30 kOhm of rppd in its source. The amplifier's bias is a self-biased loop whose current does not follow VDD, and it has a start-up of its own that injects into the bias node while the loop carries no current. The core then starts because, while HOLDB is low, the amplifier's second stage is off and its sink pulls PG low. The injection device of vref_startup is a second start path that no run needs.
 
 ## 2. Results
 
@@ -98,7 +98,7 @@ The tests run the unit tests in a virtual environment under build/, draw both la
 
     make test
 
-Longer runs outside CI are `make benches` (every bench at the five corners, nominal sample), `make trim-corners`, `make ladder`, `make crossings` and `make mismatch-200`. `make png` redraws the layout pictures and `make plots` the datasheet's curves.
+Longer runs outside CI are `make benches` (every bench at the five corners, nominal sample), `make trim-corners`, `make ladder`, `make crossings`, `make mismatch-200`, `make mismatch-budget` (the trim bench with the mismatch of one block at a time), `make psrr-100hz` (AC beside a 100 Hz ripple) and `make loop-budget` (node capacitances and poles of the loop). `make png` redraws the layout pictures and `make plots` the datasheet's curves.
 
 ## 4. Blocks
 
@@ -107,8 +107,8 @@ Each block is one subcircuit in one file under ip/.
 | Block | Ports | Contents |
 |---|---|---|
 | vref_core | A B TA TB VSS | 3 x 3 units of nine npn13G2 each (81 instances), R0 of 5 and R1A, R1B of 39 equal rppd units (1 x 28.29 um, 7.34 kOhm), taps 23 units above ground; drawn |
-| vref_mirror | VDD VSS PG DA DB DOUT | PMOS 22/6 um legs A and B, two legs for OUT reaching DOUT through 12 kOhm, cap_cmim bypass from PG to VDD; drawn |
-| vref_amp | VDD VSS INP INN OUT HOLDB | two-stage Miller amplifier built of a 32/8 um NMOS unit (bias, tail, four for the sink) and a 4/4 um PMOS unit (load, eight for the second stage), 80/4 um input pair, own rhigh bias, Cc about 7 pF with an rppd nulling resistor, second stage held off while HOLDB is low |
+| vref_mirror | VDD VSS PG DA DB DOUT | PMOS 22/6 um legs A and B and two legs for OUT, each with 30 kOhm of rppd in its source, OUT reaching DOUT through 2.6 kOhm, cap_cmim bypass from PG to VDD; drawn |
+| vref_amp | VDD VSS INP INN OUT HOLDB | two-stage Miller amplifier: self-biased cascoded bias of about 1 uA with its own start-up, built of a 32/8 um NMOS unit (bias, tail, four for the sink), 120/6 um input pair, 16/16 um load, eight 4/4 um second-stage units, Cc about 5.4 pF with an rppd nulling resistor, second stage held off while HOLDB is low |
 | vref_trim | VREF VSS VDD TRIM0..TRIM4 | R3 of 68.2 kOhm at code 15.5, binary segments XSTEP1 to XSTEP16 of 1 to 16 LSB (0.39 %) shorted by 40/0.13 um NMOS switches, 2.5 kOhm of base below the switches |
 | vref_startup | VDD VSS PG SENSE HOLDB | one npn13G2 unit sensing node A into a PMOS mirror and rhigh, two inverters that drive HOLDB rail to rail, injection NMOS into PG |
 | indigo_vref | VDD VSS VREF TRIM0..TRIM4 | top cell, with route loads (cparasitic) on the nets between blocks |
@@ -131,7 +131,7 @@ The npn array is a 3 x 3 common centroid of units with the node-A unit at its ce
 | ip/ | the five blocks, the top cell, the design point and the writer of the core's resistor segments |
 | model/ | the Verilog-A model and its typical card, written by `make model-card` |
 | layout/ | the layout script of vref_core and vref_mirror and the rule measurement command |
-| benches/ | ngspice decks and the command benches derivation.py, trim.py, model.py, startup.py, crossings.py and mismatch.py |
+| benches/ | ngspice decks, the command benches derivation.py, trim.py, model.py and startup.py, the noise ranking noise_contributors.py, and the run scripts crossings.py, mismatch.py and mismatch_budget.py |
 | src/indigo_vref/ | VBIC model reader, sizing derivation, trim procedure, model fit, start-up figures, rule measurement, crossing tables, plot readers and the extraction's npn setting |
 | tests/ | unit tests, with their inputs and the planted-fault patches in tests/cases/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
