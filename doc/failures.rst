@@ -588,8 +588,9 @@ the nets of the top cell, the amplifier and the start-up, and solve it with
 Newton and then gmin stepping, with source stepping and the transient
 fallback off. A point more than 1 mV from the transient on any seeded net
 prints no figure. The AC at 1 kHz now agrees with the ripple transient
-within 0.04 dB at the five corners, and at 100 Hz within 0.04 dB
-(``make psrr-100hz``). The phase margin moved by 0.04 deg at typ.
+within 0.04 dB at the five corners, and at 100 Hz within 0.04 dB (the
+psrr_100hz bench of ``make psrr-100hz``, run at the five corners). The
+phase margin moved by 0.04 deg at typ.
 
 40. Newton stalls on the core's dummy devices
 =============================================
