@@ -233,7 +233,7 @@ the macro.
 
 The core and the mirror are drawn. Their sizes and the positions of their
 port labels, relative to each cell's origin, are given below from
-``make gds`` at commit d9dbcd7. The amplifier, trim ladder and start-up are
+``make gds`` at commit 76d7c96. The amplifier, trim ladder and start-up are
 simulated on their schematics and are not drawn, so the macro's area is not
 given.
 
@@ -245,12 +245,12 @@ vref_core    125.7 x 129.0           A     Metal3    (27.98, 33.37)
 \                                    TA    Metal2    (45.30, 30.07)
 \                                    TB    Metal2    (46.70, 31.27)
 \                                    VSS   Metal1    (-3.00, 57.59)
-vref_mirror  118.9 x 45.2            VDD   Metal2    (3.84, -1.50)
-\                                    DA    Metal2    (3.84, -2.70)
-\                                    DB    Metal2    (3.84, -3.90)
+vref_mirror  118.9 x 58.3            VDD   Metal2    (3.84, -1.50)
+\                                    DA    Metal2    (3.84, -6.30)
+\                                    DB    Metal2    (3.84, -7.50)
 \                                    PG    Metal1    (37.90, 11.53)
-\                                    DOUT  Metal1    (47.78, -7.10)
-\                                    VSS   Metal1    (0.50, -10.60)
+\                                    DOUT  Metal1    (11.28, -10.70)
+\                                    VSS   Metal1    (0.50, -23.70)
 ===========  ======================  ====  ========  ================
 
 .. image:: vref_core_layout.png

@@ -120,9 +120,9 @@ The two drawn blocks are shown below, as written by `make png`.
 | Cell | Size | Picture |
 |---|---|---|
 | vref_core | 125.7 x 129.0 um (16209 um2) | doc/vref_core_layout.png |
-| vref_mirror | 118.9 x 45.2 um (5378 um2) | doc/vref_mirror_layout.png |
+| vref_mirror | 118.9 x 58.3 um (6935 um2) | doc/vref_mirror_layout.png |
 
-The npn array is a 3 x 3 common centroid of units with the node-A unit at its centre, each unit its nine npn13G2 as a 3 x 3 group, inside a ring of dummy devices. Two substrate tie strips run between unit rows and one below the array, so every N+ area lies within 20 um of a tie. R0, R1A and R1B are interdigitated in one row of equal units with a dummy at each end. The mirror is one row of ten fingers (dummy, OUT A B OUT OUT B A OUT, dummy) under one NWell with a well tie, with Cbyp beside it and the output leg's resistor below.
+The npn array is a 3 x 3 common centroid of units with the node-A unit at its centre, each unit its nine npn13G2 as a 3 x 3 group, inside a ring of dummy devices. Two substrate tie strips run between unit rows and one below the array, so every N+ area lies within 20 um of a tie. R0, R1A and R1B are interdigitated in one row of equal units with a dummy at each end. The mirror is one row of ten fingers (dummy, OUT A B OUT OUT B A OUT, dummy) under one NWell with a well tie, with Cbyp beside it. The output leg's resistor and the four source resistors lie below the buses, each source resistor reaching its bus on Metal3.
 
 ## 6. Files
 
