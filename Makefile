@@ -132,7 +132,8 @@ trim-corners: extract model
 	done
 
 # every block's shortest bench at the 40 crossings of the ranges, nominal
-# sample, written to doc/crossings.rst
+# sample, and the trim bench over 20 samples at the ten process and passive
+# pairs, written to doc/crossings.rst
 crossings: extract model
 	python3 benches/crossings.py --jobs 6
 

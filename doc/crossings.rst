@@ -570,3 +570,162 @@ with a non-zero status when it misses a row or when a run fails, and the last
 column names those runs with their status. The ``startup_state``,
 ``startup_time`` and ``vref_untrimmed_typ`` rows are restricted by the limits
 to locked corners, which leaves them out at crossings.
+
+3. Trimmed error at the process and passive pairs
+=================================================
+
+The trim bench trims each sample once at 27 C and 1.2 V and then measures VREF
+at the picked code over -40 to 125 C and 1.08 to 1.32 V. It sets supply and
+temperature itself, so of a crossing only the MOS process and the passives
+bear on it. Each of the 10 pairs of process and passives therefore runs at its
+crossing at 1.08 V and 125 C (``fs_bcs_1p08V_125C`` for fs MOS with bcs
+passives), whose supply and temperature play no part. Every pair runs 20
+mismatch samples with the fixed seeds 1 to 20.
+
+The worst error of each sample is the ``vref_trimmed`` value (figure
+trim.error_pct) in the run's ``spec/values.csv``, and the picked code and the
+predicted worst error come from the sample's own log, where the error printed
+must agree with it. The runs were made at commit 74662c1 with uncommitted
+changes, with every block taken from the netlist that the sign-off
+configuration names for it, on 2026-12-25 by the command below.
+
+    python3 benches/crossings.py --section trim --jobs 4
+
+The table below gives the spread of the worst error after trim over the
+samples of each pair, against the 2 % row ``vref_trimmed`` and the 1 % stretch
+row ``vref_trimmed_1pct``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 14 6 7 6 6 6 9 25 4
+
+   * - MOS
+     - Passives
+     - Crossing
+     - Samples
+     - Worst error (%)
+     - Mean (%)
+     - Sigma (%)
+     - Codes
+     - Predicted less measured (%)
+     - Rows missed or not measured
+     - Exit
+   * - tt
+     - bcs
+     - ``tt_bcs_1p08V_125C``
+     - 20
+     - 0.676
+     - 0.436
+     - 0.152
+     - 11 to 24
+     - -0.53 to -0.02
+     - none
+     - 0
+   * - tt
+     - wcs
+     - ``tt_wcs_1p08V_125C``
+     - 20
+     - 0.893
+     - 0.467
+     - 0.182
+     - 9 to 21
+     - -0.75 to -0.08
+     - none
+     - 0
+   * - ss
+     - bcs
+     - ``ss_bcs_1p08V_125C``
+     - 20
+     - 1.033
+     - 0.449
+     - 0.198
+     - 11 to 24
+     - -0.70 to -0.03
+     - ``vref_trimmed_1pct`` (missed, stretch, 1 of 20 samples)
+     - 0
+   * - ss
+     - wcs
+     - ``ss_wcs_1p08V_125C``
+     - 20
+     - 0.905
+     - 0.473
+     - 0.181
+     - 9 to 21
+     - -0.75 to -0.07
+     - none
+     - 0
+   * - ff
+     - bcs
+     - ``ff_bcs_1p08V_125C``
+     - 20
+     - 0.723
+     - 0.453
+     - 0.163
+     - 11 to 24
+     - -0.55 to -0.03
+     - none
+     - 0
+   * - ff
+     - wcs
+     - ``ff_wcs_1p08V_125C``
+     - 20
+     - 0.889
+     - 0.472
+     - 0.197
+     - 9 to 21
+     - -0.77 to -0.09
+     - none
+     - 0
+   * - sf
+     - bcs
+     - ``sf_bcs_1p08V_125C``
+     - 20
+     - 0.680
+     - 0.424
+     - 0.150
+     - 11 to 24
+     - -0.51 to -0.03
+     - none
+     - 0
+   * - sf
+     - wcs
+     - ``sf_wcs_1p08V_125C``
+     - 20
+     - 0.898
+     - 0.467
+     - 0.179
+     - 9 to 21
+     - -0.75 to -0.08
+     - none
+     - 0
+   * - fs
+     - bcs
+     - ``fs_bcs_1p08V_125C``
+     - 20
+     - 0.722
+     - 0.455
+     - 0.162
+     - 11 to 24
+     - -0.56 to -0.03
+     - none
+     - 0
+   * - fs
+     - wcs
+     - ``fs_wcs_1p08V_125C``
+     - 20
+     - 0.889
+     - 0.477
+     - 0.194
+     - 9 to 21
+     - -0.76 to -0.07
+     - none
+     - 0
+
+The mean and sigma are taken over the worst errors of the samples, sigma with
+n - 1. The codes column gives the least and the greatest code picked, and the
+prediction column the range of the model's predicted worst error less the
+measured one. The rows are those that ``signoff sim`` printed as missed or not
+measured, with the number of samples outside the limit, and the exit is its
+status, which is non-zero when a binding row is missed or a run fails. A pair
+reads failed when its row lines, its values or a sample's log cannot all be
+read.

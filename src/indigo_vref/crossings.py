@@ -8,6 +8,8 @@ import math
 import re
 import statistics
 
+from .trim import LAST_CODE
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES  = ("bcs", "wcs")
 SUPPLIES  = (1.08, 1.32)
@@ -207,8 +209,8 @@ class Spread:
     sigma:  float
 
 
-def read_samples(path, row, corner):
-    """The values of one row at one corner, one for each sample, in sample order."""
+def numbered_samples(path, row, corner):
+    """The values of one row at one corner, keyed by sample number."""
     try:
         handle = open(path, newline="")
     except OSError as error:
@@ -238,6 +240,12 @@ def read_samples(path, row, corner):
             if not math.isfinite(value):
                 raise CrossingError(f"{path}: value {line['value']!r} for sample {number}")
             samples[number] = value
+    return samples
+
+
+def read_samples(path, row, corner):
+    """The values of one row at one corner, one for each sample, in sample order."""
+    samples = numbered_samples(path, row, corner)
     return [samples[number] for number in sorted(samples)]
 
 
@@ -251,3 +259,121 @@ def spread(corner, values, expected):
         raise CrossingError(f"{corner}: a negative error, which is a magnitude")
     return Spread(corner, len(values), max(values), statistics.fmean(values),
                   statistics.stdev(values))
+
+
+# ------------------------------------------------------------------------------
+# Trim at the process and passive pairs
+# ------------------------------------------------------------------------------
+
+# The trim bench sweeps supply and temperature itself, so one crossing stands
+# for each pair of MOS process and passives.
+TRIM_SUPPLY = 1.08
+TRIM_TEMP   = 125
+TRIM_ROW    = "vref_trimmed"
+TRIM_NAMES  = ("error_pct", "code", "predicted_pct")
+
+
+def trim_pairs():
+    return [(process, passives) for process in PROCESSES for passives in PASSIVES]
+
+
+def trim_crossing(process, passives):
+    return corner_name(process, passives, TRIM_SUPPLY, TRIM_TEMP)
+
+
+def read_trim_log(text, where):
+    """error_pct, code and predicted_pct of one sample, as the trim bench prints them."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if name not in TRIM_NAMES or not equals:
+            continue
+        if name in found:
+            raise CrossingError(f"{where}: {name} printed twice")
+        if not re.fullmatch(NUMBER, value.strip()):
+            raise CrossingError(f"{where}: unreadable {name} {value!r}")
+        found[name] = float(value)
+        if not math.isfinite(found[name]):
+            raise CrossingError(f"{where}: {name} = {value}")
+
+    missing = [name for name in TRIM_NAMES if name not in found]
+    if missing:
+        raise CrossingError(f"{where}: no {', '.join(missing)} printed")
+    code = found["code"]
+    if code != int(code) or not 0 <= code <= LAST_CODE:
+        raise CrossingError(f"{where}: code {code:g} is not one of 0 to {LAST_CODE}")
+    found["code"] = int(code)
+    return found
+
+
+@dataclasses.dataclass
+class TrimSpread:
+    error: Spread
+    codes: tuple
+    gap:   tuple
+
+
+def read_trim_run(folder, corner, samples, bench="trim", row=TRIM_ROW):
+    """Trimmed error, codes and prediction gap over the samples of one run folder.
+
+    The error of each sample comes from spec/values.csv and must equal the one
+    that the sample's own log printed, so that a log is never paired with
+    another sample's value.
+    """
+    errors = numbered_samples(folder / "spec" / "values.csv", row, corner)
+    if sorted(errors) != list(range(1, samples + 1)):
+        numbers = ", ".join(str(number) for number in sorted(errors)) or "none"
+        raise CrossingError(f"{corner}: samples {numbers} of {row}, 1 to {samples} asked for")
+
+    codes, gaps = [], []
+    for number, error in sorted(errors.items()):
+        log = folder / "spec" / bench / f"{corner}_sample_{number}" / "command.log"
+        try:
+            text = log.read_text()
+        except OSError as fault:
+            raise CrossingError(f"cannot read {log}: {fault.strerror}") from fault
+        printed = read_trim_log(text, f"{corner} sample {number}")
+        if abs(printed["error_pct"] - error) > 1e-6:
+            raise CrossingError(f"{corner} sample {number}: the log prints error_pct = "
+                                f"{printed['error_pct']:g}, values.csv holds {error:g}")
+        codes.append(printed["code"])
+        gaps.append(printed["predicted_pct"] - printed["error_pct"])
+
+    result = spread(corner, [errors[number] for number in sorted(errors)], samples)
+    return TrimSpread(result, (min(codes), max(codes)), (min(gaps), max(gaps)))
+
+
+@dataclasses.dataclass
+class TrimRun:
+    pair:   str
+    corner: str
+    status: int
+    result: TrimSpread = None
+    rows:   list = dataclasses.field(default_factory=list)
+    fault:  str = ""
+
+    @property
+    def failed(self):
+        return self.result is None
+
+
+def read_trim(pair, corner, status, text, folder, samples, wanted=(TRIM_ROW,)):
+    """One trim run. It counts as failed when its rows or samples cannot all be read."""
+    run = TrimRun(pair, corner, status)
+    try:
+        run.rows = parse_rows(text)
+        printed = [row for row, _, _ in run.rows]
+        for row in wanted:
+            if printed.count(row) != 1:
+                raise CrossingError(f"{printed.count(row)} row lines for {row}")
+        run.result = read_trim_run(folder, corner, samples)
+    except CrossingError as error:
+        run.result = None
+        run.fault = str(error)
+    return run
+
+
+def outside(detail):
+    """(outside, values): how many values signoff counts outside the limit in a row line."""
+    match = re.search(r"; (\d+) values from .*, (\d+) outside$", detail)
+    return (int(match[2]), int(match[1])) if match else None

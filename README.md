@@ -48,7 +48,7 @@ The supply current row holds at the typical corner only. The goals of signoff/in
 
 The planted faults are caught in the same run. fault_startup_hold (the HOLDB driver's PMOS source on VSS) fails startup_time. fault_amp_load (the first-stage load of the amplifier drawn with two fingers on its output side) fails vref_untrimmed_typ (0.6712 V at typ), and as fault_amp_load_model it moves the model's fitted offset to 22.3 to 22.9 mV at the taps over the five corners, past the bounds of the row model_offset, which its goal shares. fault_mirror_via (a via left out of the mirror's output leg) fails lvs of vref_mirror.
 
-Runs outside CI are recorded as follows. `make crossings` runs each block's shortest bench at the 40 crossings of process, passives, supply and temperature, and its table is doc/crossings.rst. `make mismatch-200` gives the trimmed error over 200 samples, recorded in doc/design_review.rst section 5. `make ladder` gives the trim ladder's steps at three corners, recorded beside RV4 in the same document.
+Runs outside CI are recorded as follows. `make crossings` runs each block's shortest bench at the 40 crossings of process, passives, supply and temperature, and the trim bench over 20 samples at the ten pairs of process and passives, and its tables are doc/crossings.rst. `make mismatch-200` gives the trimmed error over 200 samples, recorded in doc/design_review.rst section 5. `make ladder` gives the trim ladder's steps at three corners, recorded beside RV4 in the same document.
 
 ## 3. Use
 
