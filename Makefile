@@ -106,10 +106,13 @@ test: unit rules signoff
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration's CPU time, its simulations included, is printed after
+# its run, so the cost of CI is known per configuration.
 signoff: extract model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  /usr/bin/time -f "$$config: %e s elapsed, %U s user, %S s system" \
+	    signoff run $$config || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -28,11 +28,15 @@ The block diagram is shown below.
     VDD ─┬────────┬─────────┬──────────┬─────────────── VDD
        Cbyp     MP_A      MP_B     MP_OUT x2                 vref_mirror
          └─ PG ───┴─────────┴──────────┘
-            ▲     │A        │B         └─ 12k ─ VREF ── vref_trim (R3, TRIM4..0)
+            ▲     │A        │B         └─ 2.6k ─ VREF ── vref_trim (R3, TRIM4..0)
             │   9Q ∥ R1A  R0+72Q ∥ R1B                       vref_core
             │     │TA       │TB
-            ├── vref_amp (INP = TB, INN = TA, own rhigh bias, HOLDB)
+            ├── vref_amp (INP = TB, INN = TA, self-biased, HOLDB)
             └── vref_startup (npn sense on A, injection into PG, HOLDB)
+
+Each mirror unit has 30 kOhm of rppd in its source, which cuts its flicker
+noise and threshold mismatch by about 3. The amplifier is biased by a
+self-biased loop of about 1 uA whose current moves by 1.7 %/V of VDD.
 
 2. Pins
 =======
@@ -211,22 +215,22 @@ with it in place.
 6.3 Start-up
 ------------
 
-The supply may ramp from zero with every node at zero. While the core is
-off, the start-up holds HOLDB low, the amplifier's second stage is off, and
-its own sink and the injection device pull PG low. Node A then rises, the
-sense device releases HOLDB and the loop takes over. VREF overshoots by as
-much as 75 % of its final value (slow_1p08V_m40C) during the ramp, so a
-circuit that samples VREF must wait the start-up time. The trim pins are read continuously and may
-be written after the supply is up.
+The supply may ramp from zero with every node at zero. The amplifier's bias
+loop starts first, by its own injection into its bias node, and does not
+need the core. While the core is off, the start-up holds HOLDB low, the
+amplifier's second stage is off, and its sink pulls PG low. Node A then
+rises, the sense device releases HOLDB and the loop takes over. VREF
+overshoots during the ramp (section 3), so a circuit that samples VREF must
+wait the start-up time. The trim pins are read continuously and may be
+written after the supply is up.
 
-6.4 Supply rejection between 100 kHz and 1 MHz
-----------------------------------------------
+6.4 Supply rejection between 50 kHz and 1 MHz
+---------------------------------------------
 
-Between the loop's bandwidth and the frequency where Cbyp and the output
-capacitor take over, supply ripple passes to VREF with little rejection. The
-least PSRR over 10 Hz to 100 MHz is 15.1 to 18.4 dB at 158 to 282 kHz
-(psrr bench, AC analysis). Supply noise in that band must be filtered before
-the macro.
+Between the loop's bandwidth and the frequency where the output capacitor
+takes over, supply ripple passes to VREF with little rejection. The least
+PSRR over 10 Hz to 100 MHz is given in section 3 with its frequency. Supply
+noise in that band must be filtered before the macro.
 
 7. Layout
 =========

@@ -630,3 +630,57 @@ The unity-gain frequency is 114 to 218 kHz (stability bench), so the ND pole
 sits at 2.3 times it or more and the second pole at 13 times or more. The
 noise goals would need several times the first stage's area and current, which
 would bring the ND pole under the crossover (note 37).
+
+9. Mismatch budget
+==================
+
+``make mismatch-budget`` runs the trim bench over 20 fixed-seed samples at
+typ_1p20V_27C with the mismatch of one block at a time, the others' devices
+set to mm_ok=0 in scratch copies under build/, never in ip/. The table below
+gives, for each block, the sigma of VREF at code 16 before trim (V16), that
+sigma's share of the variance with every block's mismatch drawn, and the
+worst trimmed error. The first columns are from the design as it stood at
+commit 7f99941 (run from 22:43 to 23:27 on 2026-12-25), before the resizing
+of section 8. With 20 samples each share is uncertain by about 30 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - V16 sigma at 7f99941 (%)
+     - Share (%)
+     - Trimmed worst (%)
+   * - core array
+     - 0.708
+     - 32.3
+     - 0.739
+   * - core resistors
+     - 0.402
+     - 10.4
+     - 0.504
+   * - mirror
+     - 0.466
+     - 13.9
+     - 0.418
+   * - amplifier
+     - 0.690
+     - 30.5
+     - 0.305
+   * - ladder
+     - 0.084
+     - 0.5
+     - 0.304
+   * - start-up
+     - 0.001
+     - 0.0
+     - 0.171
+   * - every block
+     - 1.244
+     - 100.0
+     - 0.805
+
+The core array leads the trimmed error, because its mismatch is a PTAT slope
+that one trim at 27 C cannot remove. The amplifier's and the mirror's
+offsets are mostly trimmed out, but they took 44 % of the untrimmed
+variance, and the mirror's and the amplifier's input devices were resized
+for them (section 8).
