@@ -13,11 +13,11 @@ so ``fs_bcs_1p08V_125C`` is fs MOS with bcs passives at 1.08 V and 125 C. The
 tempco bench sweeps temperature itself and runs at the -40 C crossings only.
 
 The figures are those that ``signoff sim`` printed for the vref, stability,
-psrr, startup and tempco benches, at commit 88b7e20 with uncommitted changes,
+psrr, startup and tempco benches, at commit 0851356 with uncommitted changes,
 with every block taken from the netlist that the sign-off configuration names
-for it. They were made on 2026-12-25 by the command below.
+for it. They were made on 2026-12-26 by the command below.
 
-    python3 benches/crossings.py --jobs 6
+    python3 benches/crossings.py --section blocks --jobs 4
 
 2. Figures
 ==========
@@ -43,524 +43,524 @@ printed as missed or not measured.
      - Rows missed or not measured
      - Non-zero exits
    * - ``tt_bcs_1p08V_m40C``
-     - 0.5016
-     - 142 (tail)
-     - 75.9
-     - 44.7
-     - 51.4
-     - 15.3
-     - 2.51e+05
-     - 5.0
-     - 0.5016
-     - 16.5
-     - none
+     - 0.4997
+     - 52 (mirror_b)
+     - 68.4
+     - 43.0
+     - 53.9
+     - 27.1
+     - 2e+05
+     - 13.9
+     - 0.4997
+     - 14.3
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``tt_bcs_1p08V_125C``
-     - 0.5003
-     - 76 (tail)
-     - 79.6
-     - 44.1
-     - 52.9
-     - 14.9
-     - 2.24e+05
-     - 2.5
-     - 0.5003
+     - 0.4986
+     - 97 (tail)
+     - 68.4
+     - 45.0
+     - 54.3
+     - 27.4
+     - 2e+05
+     - 9.9
+     - 0.4986
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``tt_bcs_1p32V_m40C``
-     - 0.5009
-     - 139 (tail)
-     - 76.9
-     - 54.4
-     - 52.4
-     - 18.7
-     - 3.16e+05
-     - 3.6
-     - 0.5009
-     - 4.3
-     - none
+     - 0.4991
+     - 166 (tail)
+     - 68.5
+     - 59.5
+     - 54.2
+     - 29.7
+     - 2.24e+05
+     - 14.5
+     - 0.4991
+     - 6.6
+     - ``psrr_worst`` (missed), ``psrr_1k_ac`` (missed)
      - none
    * - ``tt_bcs_1p32V_125C``
-     - 0.5013
-     - 70 (tail)
-     - 80.1
-     - 51.3
-     - 53.4
-     - 17.1
-     - 2.51e+05
-     - 2.5
-     - 0.5013
+     - 0.4995
+     - 100 (tail)
+     - 68.3
+     - 52.0
+     - 54.5
+     - 29.9
+     - 2e+05
+     - 8.5
+     - 0.4995
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``tt_wcs_1p08V_m40C``
-     - 0.5053
-     - 157 (tail)
-     - 81.2
-     - 43.6
-     - 53.1
-     - 15.8
-     - 1.78e+05
-     - 9.0
-     - 0.5053
-     - 6.1
-     - none
+     - 0.5035
+     - 57 (mirror_b)
+     - 73.3
+     - 43.3
+     - 56.7
+     - 27.9
+     - 1.41e+05
+     - 17.1
+     - 0.5035
+     - 10.9
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``tt_wcs_1p08V_125C``
-     - 0.5058
-     - 102 (tail)
-     - 84.1
-     - 44.4
-     - 54.6
-     - 15.8
+     - 0.5044
+     - 111 (tail)
+     - 73.2
+     - 45.5
+     - 56.5
+     - 28.7
      - 1.41e+05
-     - 3.8
-     - 0.5058
+     - 12.4
+     - 0.5044
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``tt_wcs_1p32V_m40C``
-     - 0.5045
-     - 155 (tail)
-     - 83.3
-     - 52.3
-     - 53.7
-     - 17.5
-     - 1.58e+05
-     - 7.5
-     - 0.5045
-     - 25.9
-     - none
+     - 0.5029
+     - 174 (tail)
+     - 73.5
+     - 58.9
+     - 56.9
+     - 30.3
+     - 1.41e+05
+     - 17.1
+     - 0.5029
+     - 28.8
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``tt_wcs_1p32V_125C``
-     - 0.5066
-     - 99 (tail)
-     - 85.4
-     - 50.6
-     - 54.9
-     - 17.8
-     - 1.58e+05
-     - 4.1
-     - 0.5067
+     - 0.5053
+     - 115 (tail)
+     - 73.2
+     - 52.3
+     - 56.8
+     - 30.8
+     - 1.41e+05
+     - 10.4
+     - 0.5053
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ss_bcs_1p08V_m40C``
-     - 0.5017
-     - 113 (tail)
-     - 76.3
-     - 44.8
-     - 51.2
-     - 15.0
-     - 2.82e+05
-     - 4.4
-     - 0.5017
-     - 15.9
-     - none
+     - 0.4998
+     - 51 (mirror_b)
+     - 69.1
+     - 43.2
+     - 53.8
+     - 26.4
+     - 2e+05
+     - 24.1
+     - 0.4998
+     - 13.7
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ss_bcs_1p08V_125C``
-     - 0.5004
-     - 51 (tail)
-     - 79.8
-     - 43.5
-     - 52.6
-     - 13.7
-     - 2.24e+05
-     - 2.8
-     - 0.5004
+     - 0.4987
+     - 75 (tail)
+     - 69.9
+     - 44.4
+     - 54.4
+     - 25.2
+     - 2e+05
+     - 10.4
+     - 0.4987
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ss_bcs_1p32V_m40C``
-     - 0.5010
-     - 110 (tail)
-     - 77.5
-     - 54.2
-     - 52.2
-     - 18.1
-     - 2.82e+05
-     - 3.2
-     - 0.5010
-     - 5.2
-     - none
+     - 0.4992
+     - 138 (tail)
+     - 69.1
+     - 59.6
+     - 54.0
+     - 29.0
+     - 2e+05
+     - 18.9
+     - 0.4992
+     - 7.3
+     - ``psrr_worst`` (missed), ``psrr_1k_ac`` (missed)
      - none
    * - ``ss_bcs_1p32V_125C``
-     - 0.5014
-     - 44 (tail)
-     - 80.3
-     - 51.0
-     - 53.2
-     - 16.1
-     - 2.24e+05
-     - 2.7
-     - 0.5014
+     - 0.4996
+     - 79 (tail)
+     - 69.7
+     - 52.1
+     - 54.6
+     - 28.7
+     - 2e+05
+     - 10.7
+     - 0.4996
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ss_wcs_1p08V_m40C``
-     - 0.5053
-     - 128 (tail)
-     - 81.1
-     - 43.6
-     - 52.9
-     - 15.1
-     - 1.58e+05
-     - 8.4
-     - 0.5053
-     - 6.0
-     - none
+     - 0.5036
+     - 57 (mirror_b)
+     - 73.8
+     - 43.5
+     - 56.5
+     - 27.2
+     - 1.26e+05
+     - 27.7
+     - 0.5036
+     - 11.6
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ss_wcs_1p08V_125C``
-     - 0.5058
-     - 78 (tail)
-     - 83.6
-     - 43.6
-     - 54.4
-     - 14.3
-     - 1.41e+05
-     - 4.2
-     - 0.5058
+     - 0.5045
+     - 90 (tail)
+     - 74.4
+     - 44.9
+     - 56.6
+     - 27.1
+     - 1.26e+05
+     - 11.3
+     - 0.5045
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ss_wcs_1p32V_m40C``
-     - 0.5045
-     - 126 (tail)
-     - 83.3
-     - 52.0
-     - 53.5
-     - 18.0
-     - 1.78e+05
-     - 7.0
-     - 0.5045
-     - 26.3
-     - none
+     - 0.5030
+     - 147 (tail)
+     - 74.0
+     - 58.7
+     - 56.7
+     - 29.7
+     - 1.41e+05
+     - 21.6
+     - 0.5030
+     - 29.7
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ss_wcs_1p32V_125C``
-     - 0.5067
-     - 74 (tail)
-     - 85.0
-     - 49.9
-     - 54.8
-     - 16.4
-     - 1.41e+05
-     - 4.5
-     - 0.5067
+     - 0.5054
+     - 94 (tail)
+     - 74.4
+     - 52.4
+     - 56.9
+     - 29.5
+     - 1.26e+05
+     - 9.7
+     - 0.5054
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ff_bcs_1p08V_m40C``
-     - 0.5016
-     - 163 (mirror_b)
-     - 75.5
-     - 44.7
-     - 51.7
-     - 16.4
-     - 2.82e+05
-     - 5.2
-     - 0.5016
+     - 0.4996
+     - 53 (mirror_a)
+     - 67.8
+     - 43.1
+     - 54.0
+     - 27.8
+     - 2e+05
+     - 16.2
+     - 0.4996
      - 16.1
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ff_bcs_1p08V_125C``
-     - 0.5004
-     - 98 (tail)
-     - 80.2
-     - 44.7
-     - 53.1
-     - 16.4
-     - 2.51e+05
-     - 2.3
-     - 0.5004
+     - 0.4983
+     - 113 (tail)
+     - 66.3
+     - 45.2
+     - 54.1
+     - 29.1
+     - 2.24e+05
+     - 10.3
+     - 0.4983
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ff_bcs_1p32V_m40C``
-     - 0.5009
-     - 166 (tail)
-     - 76.5
-     - 55.1
-     - 52.7
-     - 19.2
-     - 3.16e+05
-     - 3.8
-     - 0.5009
-     - 4.7
-     - none
+     - 0.4990
+     - 192 (tail)
+     - 67.9
+     - 61.0
+     - 54.3
+     - 30.4
+     - 2.24e+05
+     - 14.3
+     - 0.4990
+     - 6.0
+     - ``psrr_worst`` (missed)
      - none
    * - ``ff_bcs_1p32V_125C``
-     - 0.5013
-     - 89 (stage2)
-     - 79.8
-     - 50.7
-     - 53.7
-     - 18.3
-     - 2.51e+05
-     - 2.3
-     - 0.5013
+     - 0.4993
+     - 117 (tail)
+     - 66.2
+     - 50.4
+     - 54.3
+     - 31.3
+     - 2.24e+05
+     - 8.9
+     - 0.4993
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ff_wcs_1p08V_m40C``
-     - 0.5053
-     - 168 (mirror_b)
-     - 81.1
-     - 43.6
-     - 53.3
-     - 16.4
-     - 1.78e+05
-     - 9.3
-     - 0.5053
-     - 7.1
-     - none
+     - 0.5034
+     - 58 (mirror_a)
+     - 72.9
+     - 43.4
+     - 56.8
+     - 28.6
+     - 1.41e+05
+     - 20.8
+     - 0.5034
+     - 8.9
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ff_wcs_1p08V_125C``
-     - 0.5058
-     - 121 (stage2)
-     - 84.8
-     - 45.0
-     - 54.8
-     - 17.7
+     - 0.5041
+     - 127 (tail)
+     - 71.5
+     - 45.6
+     - 56.3
+     - 30.3
      - 1.58e+05
-     - 3.5
-     - 0.5060
+     - 12.6
+     - 0.5042
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``ff_wcs_1p32V_m40C``
-     - 0.5045
-     - 183 (tail)
-     - 83.5
-     - 53.0
-     - 53.9
-     - 18.5
-     - 1.78e+05
-     - 7.8
-     - 0.5045
-     - 26.8
-     - none
+     - 0.5028
+     - 200 (tail)
+     - 73.0
+     - 60.6
+     - 57.0
+     - 31.0
+     - 1.41e+05
+     - 18.4
+     - 0.5028
+     - 27.3
+     - ``psrr_worst`` (missed)
      - none
    * - ``ff_wcs_1p32V_125C``
-     - 0.5067
-     - 105 (stage2)
-     - 86.0
-     - 50.2
-     - 55.1
-     - 19.6
+     - 0.5051
+     - 131 (tail)
+     - 71.5
+     - 50.3
+     - 56.6
+     - 32.3
      - 1.58e+05
-     - 3.7
-     - 0.5069
+     - 10.6
+     - 0.5052
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``sf_bcs_1p08V_m40C``
-     - 0.5018
-     - 128 (tail)
-     - 76.1
-     - 44.1
-     - 51.4
-     - 15.6
-     - 2.82e+05
-     - 5.3
-     - 0.5018
-     - 15.5
-     - none
+     - 0.4998
+     - 52 (mirror_b)
+     - 68.6
+     - 42.6
+     - 54.0
+     - 27.2
+     - 2e+05
+     - 15.7
+     - 0.4998
+     - 13.5
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``sf_bcs_1p08V_125C``
-     - 0.5006
-     - 65 (tail)
-     - 79.8
-     - 45.0
-     - 52.8
-     - 14.4
-     - 2.24e+05
-     - 2.7
-     - 0.5006
+     - 0.4988
+     - 87 (tail)
+     - 69.1
+     - 46.2
+     - 54.5
+     - 27.4
+     - 2e+05
+     - 8.3
+     - 0.4987
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``sf_bcs_1p32V_m40C``
-     - 0.5010
-     - 125 (tail)
-     - 77.1
-     - 53.7
-     - 52.4
-     - 18.5
-     - 2.82e+05
-     - 3.9
-     - 0.5010
-     - 5.1
-     - none
+     - 0.4991
+     - 152 (tail)
+     - 68.6
+     - 58.3
+     - 54.3
+     - 29.8
+     - 2e+05
+     - 15.3
+     - 0.4991
+     - 6.7
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``sf_bcs_1p32V_125C``
-     - 0.5014
-     - 58 (tail)
-     - 80.2
-     - 51.9
-     - 53.4
-     - 16.7
-     - 2.51e+05
-     - 2.6
-     - 0.5014
+     - 0.4995
+     - 91 (tail)
+     - 68.9
+     - 53.3
+     - 54.7
+     - 29.8
+     - 2e+05
+     - 10.7
+     - 0.4995
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``sf_wcs_1p08V_m40C``
-     - 0.5054
-     - 143 (tail)
-     - 81.1
-     - 43.1
-     - 53.1
-     - 15.5
-     - 1.58e+05
-     - 9.4
-     - 0.5054
-     - 7.2
-     - none
+     - 0.5036
+     - 58 (mirror_b)
+     - 73.5
+     - 43.0
+     - 56.8
+     - 28.0
+     - 1.26e+05
+     - 19.4
+     - 0.5036
+     - 12.2
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``sf_wcs_1p08V_125C``
-     - 0.5060
-     - 92 (tail)
-     - 83.9
-     - 45.0
-     - 54.6
-     - 15.1
+     - 0.5046
+     - 102 (tail)
+     - 73.8
+     - 46.7
+     - 56.8
+     - 28.5
      - 1.41e+05
-     - 4.5
-     - 0.5060
+     - 10.3
+     - 0.5046
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``sf_wcs_1p32V_m40C``
-     - 0.5046
-     - 141 (tail)
-     - 83.3
-     - 51.8
-     - 53.8
-     - 18.2
-     - 1.78e+05
-     - 7.8
-     - 0.5046
-     - 26.8
-     - none
+     - 0.5029
+     - 161 (tail)
+     - 73.6
+     - 57.8
+     - 57.1
+     - 30.4
+     - 1.41e+05
+     - 17.6
+     - 0.5029
+     - 29.4
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``sf_wcs_1p32V_125C``
-     - 0.5068
-     - 88 (tail)
-     - 86.0
-     - 50.9
-     - 55.0
-     - 16.6
+     - 0.5053
+     - 106 (tail)
+     - 73.7
+     - 53.5
+     - 57.1
+     - 30.6
      - 1.41e+05
-     - 4.5
-     - 0.5068
+     - 9.3
+     - 0.5053
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``fs_bcs_1p08V_m40C``
-     - 0.5015
-     - 155 (tail)
-     - 75.8
-     - 45.4
-     - 51.4
-     - 16.0
-     - 2.82e+05
-     - 4.3
-     - 0.5015
-     - 17.2
-     - none
+     - 0.4996
+     - 52 (mirror_a)
+     - 68.3
+     - 43.6
+     - 53.8
+     - 27.0
+     - 2e+05
+     - 15.1
+     - 0.4996
+     - 15.7
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``fs_bcs_1p08V_125C``
-     - 0.5001
-     - 86 (tail)
-     - 79.4
-     - 43.2
-     - 52.9
-     - 15.4
+     - 0.4983
+     - 104 (tail)
+     - 67.7
+     - 43.8
+     - 54.0
+     - 27.3
      - 2.24e+05
-     - 2.2
-     - 0.5001
+     - 11.0
+     - 0.4983
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``fs_bcs_1p32V_m40C``
-     - 0.5008
-     - 152 (tail)
-     - 76.7
-     - 55.3
-     - 52.5
-     - 18.8
-     - 3.16e+05
-     - 3.1
-     - 0.5008
-     - 4.1
-     - none
+     - 0.4991
+     - 178 (tail)
+     - 68.4
+     - 61.5
+     - 54.0
+     - 29.6
+     - 2.24e+05
+     - 10.7
+     - 0.4991
+     - 6.6
+     - ``psrr_worst`` (missed)
      - none
    * - ``fs_bcs_1p32V_125C``
-     - 0.5011
-     - 80 (tail)
-     - 80.0
+     - 0.4994
+     - 109 (tail)
+     - 67.5
      - 50.5
-     - 53.4
-     - 17.5
-     - 2.51e+05
-     - 2.4
-     - 0.5011
+     - 54.2
+     - 30.1
+     - 2.24e+05
+     - 9.3
+     - 0.4994
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``fs_wcs_1p08V_m40C``
-     - 0.5052
-     - 167 (mirror_b)
-     - 81.0
-     - 44.1
-     - 53.1
-     - 15.9
-     - 1.78e+05
-     - 8.2
-     - 0.5052
-     - 5.4
-     - none
+     - 0.5034
+     - 57 (mirror_a)
+     - 73.2
+     - 43.8
+     - 56.5
+     - 27.9
+     - 1.41e+05
+     - 18.1
+     - 0.5034
+     - 9.3
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``fs_wcs_1p08V_125C``
-     - 0.5056
-     - 112 (tail)
-     - 84.2
-     - 43.7
-     - 54.6
-     - 16.5
-     - 1.41e+05
-     - 2.7
-     - 0.5057
+     - 0.5042
+     - 114 (pair)
+     - 72.6
+     - 44.3
+     - 56.3
+     - 28.9
+     - 1.58e+05
+     - 13.5
+     - 0.5043
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
    * - ``fs_wcs_1p32V_m40C``
-     - 0.5044
-     - 169 (tail)
-     - 83.3
-     - 53.0
-     - 53.7
-     - 18.7
-     - 1.78e+05
-     - 6.8
-     - 0.5044
-     - 25.5
-     - none
+     - 0.5028
+     - 187 (tail)
+     - 73.4
+     - 60.5
+     - 56.7
+     - 30.3
+     - 1.41e+05
+     - 16.5
+     - 0.5028
+     - 28.2
+     - ``psrr_worst`` (missed)
      - none
    * - ``fs_wcs_1p32V_125C``
-     - 0.5065
-     - 109 (tail)
-     - 85.5
-     - 50.1
-     - 54.9
-     - 18.5
+     - 0.5052
+     - 123 (tail)
+     - 72.5
+     - 50.7
+     - 56.5
+     - 31.1
      - 1.58e+05
-     - 3.7
-     - 0.5067
+     - 11.4
+     - 0.5053
      - at -40 C
-     - none
+     - ``psrr_worst`` (missed), ``psrr_dc`` (missed), ``psrr_1k_ac`` (missed), ``line_regulation`` (missed)
      - none
 
 The least margin is the smallest of the vref bench's ``sat_`` figures (VDS -

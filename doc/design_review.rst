@@ -68,8 +68,8 @@ The table below lists every finding and its cover.
      - serious
      - Parallel instances per unit, now nine (R2). No mm_ok=0.
      - vref_trimmed over 20 samples at four corners (runs, worst 1.04 %).
-       ``make mismatch-200``: worst 1.12 % and 1.15 %, mean 0.40 % and
-       0.42 %, sigma 0.18 % and 0.19 % at typ_1p20V_27C and fs_1p08V_125C
+       ``make mismatch-200``: worst 1.02 % and 1.17 %, mean 0.40 % and
+       0.43 %, sigma 0.17 % and 0.20 % at typ_1p20V_27C and fs_1p08V_125C
        (section 5).
    * - DR2
      - Cc of 2 pF puts the loop's unity-gain frequency above the PG pole,
@@ -352,11 +352,14 @@ start-up settles within 9.4 us.
 =================================
 
 ``make mismatch-200`` ran the trim bench on 200 fixed-seed mismatch samples at
-two corners, with vref_core and vref_mirror extracted, on 2026-12-25 at commit
-d9dbcd7, where the procedure picks its code from the model card's step table.
-The table below gives the worst, mean and sigma (n - 1) of the trimmed error
-against 0.500 V over -40 to 125 C and 1.08 to 1.32 V, and the worst
-difference between the predicted and the measured worst error.
+two corners, with vref_core and vref_mirror extracted, on the circuit of
+commit 2b66dee (run from 23:16 on 2026-12-25 to 00:24 on 2026-12-26; the
+commits of that time change no block, no trim bench and no model card). The
+table below gives the worst, mean and sigma (n - 1) of the trimmed error
+against 0.500 V over -40 to 125 C and 1.08 to 1.32 V, the count above the
+goal of 0.75 %, and the worst difference between the predicted and the
+measured worst error. The figures of the earlier circuit (commit d9dbcd7)
+follow in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -366,27 +369,31 @@ difference between the predicted and the measured worst error.
      - Worst
      - Mean
      - Sigma
+     - Above 0.75 %
      - Prediction less measurement
    * - typ_1p20V_27C
      - 200
-     - 0.846 %
-     - 0.395 %
-     - 0.174 %
-     - -0.66 to 0.11 %
+     - 1.024 % (0.846 %)
+     - 0.403 % (0.395 %)
+     - 0.170 % (0.174 %)
+     - 6
+     - -0.83 to 0.03 %
    * - fs_1p08V_125C
      - 200
-     - 1.179 %
-     - 0.422 %
-     - 0.201 %
-     - -0.90 to 0.11 %
+     - 1.165 % (1.179 %)
+     - 0.431 % (0.422 %)
+     - 0.195 % (0.201 %)
+     - 15
+     - -0.98 to 0.03 %
 
-Every sample meets the 2 % row. Two samples at fs_1p08V_125C (151 and 169,
-1.03 % and 1.18 %) miss the 1 % stretch row, and none at typ_1p20V_27C. The
-mean plus three sigma is 0.92 % and 1.03 %, inside the 1.60 % of the
-accuracy budget. The prediction reads low by the sample's own mismatch
-slope, most for the samples with the largest error. An earlier run at
-commit 37377c3, with narrower trim switches and the code picked by the ideal
-ladder law, gave 1.121 % and 1.146 % worst.
+Every sample meets the 2 % row. One sample at each corner misses the 1 %
+stretch row, and the goal of 0.75 % over 200 samples is missed at both
+(doc/failures.rst note 41). The mean plus three sigma is 0.91 % and 1.02 %,
+inside the 1.60 % of the accuracy budget. The resizing of the mirror and the
+amplifier left the trimmed spread where it was, because the trimmed error is
+led by the core array's PTAT slope (section 9). The prediction reads low by
+the sample's own mismatch slope, most for the samples with the largest
+error.
 
 6. Review of the specified reference
 ====================================
