@@ -71,7 +71,7 @@ typical corner's samples. The corners are typ_1p20V_27C (tt, 1.20 V, 27 C),
 slow_1p08V_m40C (ss, wcs passives, 1.08 V, -40 C), fast_1p32V_125C (ff, bcs,
 1.32 V, 125 C), fs_1p08V_125C and fs_1p08V_m40C (fs, bcs, 1.08 V). Every
 figure comes from the whole ``signoff run`` of ``make test`` on a clean clone
-at commit d9dbcd7 (2026-12-25). The source column says how the circuit was
+at commit 297287e (2026-12-26). The source column says how the circuit was
 simulated:
 
 * extracted: vref_core and vref_mirror from their drawn layouts (Magic,
@@ -81,43 +81,72 @@ simulated:
 * model: the Verilog-A model with the parameters that the model bench fitted
   from block runs at that corner.
 
-========================================  ========================  ======  ===============  ======  =====  =========
-Parameter                                 Conditions                Min     Typ              Max     Unit   Source
-========================================  ========================  ======  ===============  ======  =====  =========
-VREF before trim                          code 16                   0.4999  0.5027           0.5052  V      extracted
-Worst error after trim                    20 samples                0.15    0.15 to 0.81     1.04    %      extracted
-Predicted less measured worst error       20 samples                -0.81   -0.66 to 0.07    0.08    %      model
-Box tempco                                code 16, -40 to 125 C     4.1     4.1              17.6    ppm/C  extracted
-PSRR at 1 kHz                             20 pF on VREF             43.0    53.7             53.7    dB     extracted
-PSRR at 10 MHz                            20 pF on VREF             51.2    53.0             53.3    dB     extracted
-Least PSRR, 10 Hz to 100 MHz              at 158 to 282 kHz         15.1    16.1             18.4    dB     extracted
-Phase margin                              loop broken at PG         75.8    81.2             81.2    deg    extracted
-Start-up time to 1 %                      10 us ramp, 20 samples    2.1     4.0 to 4.2       8.5     us     extracted
-VREF at the end of start-up runs          20 samples                0.483   0.488 to 0.514   0.517   V      extracted
-Overshoot during start-up                 20 samples, of final      4.4     36.7             75.3    %      extracted
-Supply current                            typ only                  -       26.5             -       uA     extracted
-Offset between the core nodes, VB - VA                              0.24    0.42             0.74    mV     extracted
-Trim step, smallest and largest           trim ladder alone         0.334   0.383 to 0.390   0.407   %      schematic
-Output resistance, R3 at code 16          27 C                      61.6    68.4             75.2    kOhm   model
-Model against transistors                 8 T, 5 codes, 3 VDD       0.35    0.36             0.39    mV     model
-Amplifier offset at the taps              27 C, 1.2 V               0.24    0.24             0.25    mV     model
-========================================  ========================  ======  ===============  ======  =====  =========
+========================================  ========================  ======  ===============  ======  =======  =========
+Parameter                                 Conditions                Min     Typ              Max     Unit     Source
+========================================  ========================  ======  ===============  ======  =======  =========
+VREF before trim                          code 16                   0.4983  0.5014           0.5036  V        extracted
+Worst error after trim                    20 samples                0.17    0.21 to 0.69     0.90    %        extracted
+Predicted less measured worst error       20 samples                -0.75   -0.51 to 0.00    0.00    %        model
+Box tempco                                code 16, -40 to 125 C     6.0     7.3              15.7    ppm/C    extracted
+PSRR at DC                                10 mV step of VDD         44.0    60.8             60.8    dB       extracted
+Line regulation                           10 mV step of VDD         -1.23   0.18             1.27    %/V      extracted
+PSRR at 1 kHz                             20 pF on VREF             43.5    59.7             59.7    dB       extracted
+PSRR at 10 MHz                            20 pF on VREF             53.8    55.9             56.5    dB       extracted
+Least PSRR, 10 Hz to 100 MHz              at 126 to 224 kHz         27.0    28.5             31.3    dB       extracted
+Output noise density                      1 kHz                     613     710              745     nV/rtHz  extracted
+Output noise                              0.1 to 10 Hz              26.2    28.8             31.5    uVrms    extracted
+Phase margin                              loop broken at PG         66.2    71.8             73.8    deg      extracted
+Start-up time to 1 %                      from ramp start, 20 smp.  8.8     14.8 to 15.0     28.0    us       extracted
+VREF at the end of start-up runs          20 samples                0.482   0.487 to 0.512   0.513   V        extracted
+Overshoot during start-up                 20 samples, of final      0.0     48.0 to 53.5     57.2    %        extracted
+Supply current                            typ only                  -       26.9             -       uA       extracted
+Offset between the core nodes, VB - VA                              -0.02   0.10             0.21    mV       extracted
+Trim step, smallest and largest           trim ladder alone         0.334   0.383 to 0.390   0.407   %        schematic
+Output resistance, R3 at code 16          27 C                      61.6    68.4             75.2    kOhm     model
+Model against transistors                 8 T, 5 codes, 3 VDD       0.40    0.40             0.42    mV       model
+Amplifier offset at the taps              27 C, 1.2 V               0.03    0.05             0.06    mV       model
+========================================  ========================  ======  ===============  ======  =======  =========
 
-The trimmed error is the worst of |VREF/0.500 V - 1| over -40, -10, 27, 60,
+The trimmed error is the worst of ``|VREF / 0.500 V - 1|`` over -40, -10, 27, 60,
 90 and 125 C and 1.08, 1.2 and 1.32 V after one trim at 27 C and 1.2 V. The
 trim row is judged at four corners, because its bench sweeps temperature and
 supply itself and fs_1p08V_m40C would repeat fs_1p08V_125C. The PSRR at
 1 kHz is read from a 1 kHz supply ripple in a transient that starts from
-zero. The start-up time runs from the end of a 10 us supply ramp to VREF
-within 1 % of its final value.
+zero, and the AC beside it agrees within 0.04 dB. The least PSRR comes from
+the AC after an operating point seeded from the running state, and a ripple
+transient at its frequency agrees within 0.003 dB. The start-up time runs
+from the start of a 10 us supply ramp to VREF within 1 % of its final value.
+
+3.1 Output noise
+----------------
+
+The noise bench runs ngspice's noise analysis on VREF with 20 pF on it, at
+the operating point seeded from the running state, on the Sparse solver. The
+table below gives the density and the rms at the five corners, from the run
+of section 3. The first-stage loads XM3 and XM4 and the input pair lead at
+1 kHz at every corner.
+
+===============  ==========  ===========  =============  ============  ================
+Corner           10 Hz       1 kHz        100 kHz        0.1 to 10 Hz  10 Hz to 100 kHz
+===============  ==========  ===========  =============  ============  ================
+typ_1p20V_27C    4274        710          411            28.8          166
+slow_1p08V_m40C  4108        675          343            27.7          151
+fast_1p32V_125C  4433        723          470            29.9          175
+fs_1p08V_125C    4674        745          473            31.5          177
+fs_1p08V_m40C    3882        613          390            26.2          145
+===============  ==========  ===========  =============  ============  ================
+
+Densities are in nV/rtHz and rms figures in uVrms. The rms from 0.1 to 10 Hz
+is about one sixth of the peak-to-peak value, so 28.8 uVrms is about
+190 uVpp.
 
 4. Typical curves
 =================
 
 The curves below are drawn by ``make plots`` (doc/plots.py) from bench runs
-at commit d9dbcd7, with vref_core and vref_mirror extracted, except the
-trimmed error, which is read from ``make mismatch-200`` at commit
-d9dbcd7.
+at commit 0851356, whose circuit is that of section 3, with vref_core and
+vref_mirror extracted, except the trimmed error, which is read from
+``make mismatch-200`` on the same circuit.
 
 VREF at code 16 over temperature is shown below at the five corners. The fs
 corners differ only in the temperature at which the other benches run, so
@@ -131,7 +160,7 @@ transistors, at typ_1p20V_27C.
 .. image:: vref_code.png
 
 The supply rejection at VREF is shown below, from the AC analysis at the
-operating point that a 1 ms transient reaches.
+operating point seeded from a 1 ms transient.
 
 .. image:: psrr_frequency.png
 
@@ -139,13 +168,20 @@ The loop gain, broken at PG by Tian's method, is shown below.
 
 .. image:: loop_gain.png
 
+The output noise density at VREF is shown below.
+
+.. image:: noise_density.png
+
 The start-up after a 10 us supply ramp is shown below. VREF overshoots while
 HOLDB holds the amplifier's second stage off and then settles.
 
 .. image:: startup.png
 
 The worst trimmed error of each of 200 mismatch samples is shown below at
-typ_1p20V_27C and fs_1p08V_125C.
+typ_1p20V_27C and fs_1p08V_125C. The worst is 1.024 % and 1.165 %, and the
+sigma 0.17 % and 0.20 %. The mismatch budget by block is in the design
+review (doc/design_review.rst section 9): the core array leads the error
+after trim.
 
 .. image:: trim_error.png
 

@@ -16,7 +16,7 @@ and the test or run that covers it. "Runs" means that the test is part of
 item stands in signoff/pending.
 
 Unless a row names another run, figures come from the whole ``signoff run
-signoff/indigo_vref.toml`` of ``make test`` named in the README (section 4),
+signoff/indigo_vref.toml`` of ``make test`` named in the README (section 2),
 with vref_core and vref_mirror extracted and the other blocks on their
 schematics. ``make ladder``, ``make crossings`` and ``make mismatch-200`` are
 run outside CI and recorded where they are cited.
@@ -32,12 +32,15 @@ the cases of sections 3 and 4.
   not with an NMOS, so its trip tracks node A over process and temperature.
   It drives a new port HOLDB of vref_startup and vref_amp, which holds the
   amplifier's second stage off while the start-up is active (R1).
-* The amplifier is built of two units: an NMOS unit of 32/8 um for the bias,
-  the tail (one unit) and the sink (four units), and a PMOS unit of 4/4 um for
-  the load and the second stage (eight units). The input pair is 80/4 um
-  (RV1, RV2).
-* The mirror's output leg reaches VREF through a 12 kOhm rppd, and
-  vref_mirror gains a VSS port for it (DR14, RV10).
+* The amplifier is built of an NMOS unit of 32/8 um for the bias, the tail
+  (one unit) and the sink (four units), and of 4/4 um PMOS units for the
+  second stage (eight units). The input pair is 120/6 um and the load
+  16/16 um, at the second stage's W/L (RV1, RV2, RV19, DR17).
+* The amplifier's bias is a self-biased loop with an NMOS cascode and a
+  start-up of its own, in place of the plan's rhigh from VDD (RV18, DR18).
+* Every mirror unit has 30 kOhm of rppd in its source (RV19, RV20). The
+  output leg reaches VREF through a 2.6 kOhm rppd, and vref_mirror has a VSS
+  port for it (DR14, RV10).
 * The start-up's release node drives two inverters, so HOLDB is rail to rail
   (RV3), and the nulling resistor sits on the output side of Cc, so every
   amplifier node has a DC path at zero supply.
@@ -45,8 +48,9 @@ the cases of sections 3 and 4.
   taps 23 units above ground), set from ip/design_point.toml (RV9). R1 is
   drawn at 1.017 of its zero-slope value.
 * Every transient from zero starts with uic, so no operating point is solved
-  with the supply at 0 V. The small-signal benches reach their operating
-  point by a 1 ms transient from zero (RV11, RV15).
+  with the supply at 0 V. The small-signal and noise benches reach their
+  state by a 1 ms transient from zero and then solve an operating point
+  seeded from it (RV11, RV15, RV16).
 
 3. Findings
 ===========
@@ -67,7 +71,7 @@ The table below lists every finding and its cover.
        single instances give about 2.4 % sigma on VREF before trim.
      - serious
      - Parallel instances per unit, now nine (R2). No mm_ok=0.
-     - vref_trimmed over 20 samples at four corners (runs, worst 1.04 %).
+     - vref_trimmed over 20 samples at four corners (runs, worst 0.90 %).
        ``make mismatch-200``: worst 1.02 % and 1.17 %, mean 0.40 % and
        0.43 %, sigma 0.17 % and 0.20 % at typ_1p20V_27C and fs_1p08V_125C
        (section 5).
@@ -75,24 +79,26 @@ The table below lists every finding and its cover.
      - Cc of 2 pF puts the loop's unity-gain frequency above the PG pole,
        with 30 deg or less of phase margin.
      - serious
-     - Cc about 7 pF with a 30 kOhm nulling resistor. Unity-gain frequency
-       250 to 480 kHz.
+     - Cc, now about 5.4 pF, with a 30 kOhm nulling resistor. Unity-gain
+       frequency 114 to 218 kHz (section 8).
      - phase_margin at five corners, Tian's method at PG (runs, least
-       75.8 deg), and ``make crossings`` (doc/crossings.rst).
+       66.2 deg), and ``make crossings`` (doc/crossings.rst).
    * - DR3
      - An amplifier biased from the mirror closes a positive loop and can
        latch with PG pulled low.
      - serious
-     - Own rhigh bias, never gated by PG.
-     - startup bench run with PG held at 0 V at full supply, then released
-       (runs, startup_state over 20 samples at five corners).
+     - Own bias, never gated by PG: first an rhigh resistor from VDD, now a
+       self-biased loop with a start-up of its own (DR18).
+     - startup bench runs with PG, and with the bias node, held at 0 V at
+       full supply, then released (runs, startup_state over 20 samples at
+       five corners).
    * - DR4
      - Core nodes at 0.76 V cold leave no VDS for a pair fed directly.
      - serious
      - Pair on the R1 taps at 0.6 of the node voltage.
      - vref bench prints the saturation margin of every device of the
-       signal path, each bounded by a goal (runs, least 86 mV, the tail at
-       fs_1p08V_125C), and ``make crossings``.
+       signal path, each bounded by a goal (runs, least 52 mV, mirror leg A
+       at fs_1p08V_m40C), and ``make crossings``.
    * - DR5
      - An off trim switch at 125 C leaks and lowers R3 only when hot.
      - serious
@@ -100,7 +106,7 @@ The table below lists every finding and its cover.
        negative VGS, sized against the gate current of RV4.
      - ladder bench at five corners with goals on leakage and gate current
        (runs, leakage 0.037 % at the fast corner), and the model bench at
-       codes 0, 8, 16, 24 and 31 from -40 to 125 C (runs, within 0.39 mV of
+       codes 0, 8, 16, 24 and 31 from -40 to 125 C (runs, within 0.42 mV of
        the transistors).
    * - DR6
      - The amplifier's offset creates a low-current equilibrium below which
@@ -125,15 +131,15 @@ The table below lists every finding and its cover.
        steps at a carry.
      - serious
      - Budget re-summed at 3 sigma.
-     - vref_trimmed and the 1 % stretch row (runs, worst 1.04 %, so the
-       stretch row is missed at slow_1p08V_m40C sample 11).
+     - vref_trimmed and the 1 % stretch row (runs, worst 0.90 %, so the
+       stretch row is met at every corner).
    * - DR9
      - R1/R0 from a textbook slope gives 280 ppm/C.
      - serious
      - Sizes from the derivation on the kit's model, with R1 then drawn at
        1.017 of its zero-slope value for the circuit's own slope (RV2).
-     - derivation and tempco at five corners (runs, tempco 4.1 to
-       17.6 ppm/C).
+     - derivation and tempco at five corners (runs, tempco 6.0 to
+       15.7 ppm/C).
    * - DR10
      - Leaving out the Early terms and TNF costs 3 to 4 mV.
      - minor
@@ -149,7 +155,7 @@ The table below lists every finding and its cover.
        circuit to cancel the remaining slope.
      - tempco (runs), and model_agreement, whose model carries the output
        leg's VDS slope with its temperature and supply terms (runs, at most
-       0.39 mV).
+       0.42 mV).
    * - DR12
      - Drawing the core would remove every route load in the top.
      - minor
@@ -171,7 +177,7 @@ The table below lists every finding and its cover.
        with the output leg, now 12 kOhm (RV10), brings its VDS close to the
        core legs'.
      - psrr_1k at five corners from a 1 kHz ripple transient (runs,
-       43.0 dB at the least).
+       43.5 dB at the least).
    * - DR15
      - The start-up pull-up carries 1.85 uA at the fast corner.
      - minor
@@ -201,7 +207,7 @@ The table below lists every finding and its cover.
      - serious
      - Nine instances a unit, which lowers the term to 0.73 % and the sum to
        1.98 %.
-     - vref_trimmed over 20 samples at four corners (runs, worst 1.04 %).
+     - vref_trimmed over 20 samples at four corners (runs, worst 0.90 %).
 
 4. Review of the first circuit
 ==============================
@@ -209,10 +215,12 @@ The table below lists every finding and its cover.
 The table below lists the findings on the first circuit and their cover. The
 crossing runs of RV1, RV5, RV10 and RV14 are repeated on the present design
 by ``make crossings``, whose table is doc/crossings.rst (vref_core and
-vref_mirror extracted, other blocks schematic, nominal sample). At all 40 crossings
-every printed row is met, every saturation margin is positive (least 44 mV),
-phase margin is 75.5 deg or more, PSRR at 1 kHz 43.1 dB or more, and every
-start-up settles within 9.4 us.
+vref_mirror extracted, other blocks schematic, nominal sample). At all 40
+crossings every row of the specification is met, every saturation margin is
+positive (least 51 mV), phase margin is 66.2 deg or more, PSRR at 1 kHz
+42.6 dB or more, and every start-up settles within 27.7 us of the start of
+its ramp. The goals of RV18 on supply rejection and the line regulation are
+missed there as at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +282,7 @@ start-up settles within 9.4 us.
      - minor
      - Every device of the signal path prints its margin from net voltages,
        with its threshold from a replica device at the same nets.
-     - Eight margins, each with a goal of 0 or more (runs, least 86 mV).
+     - Eight margins, each with a goal of 0 or more (runs, least 52 mV).
    * - RV7
      - The start-up ramps ran with the forcing switches attached, and settling
        was measured against the run's own final value.
@@ -305,23 +313,24 @@ start-up settles within 9.4 us.
      - serious
      - The amplifier repairs of RV1 and RV2, and 12 kOhm in series with the
        output leg (note 14).
-     - psrr_1k at five corners (runs, 43.0 dB at fs_1p08V_125C, the least),
-       output-leg margin 229 mV there.
+     - psrr_1k at five corners (runs, 43.5 dB at slow_1p08V_m40C, the
+       least), output-leg margin 189 mV at fs_1p08V_125C.
    * - RV11
      - Where the operating point fell back to a transient, the AC figure
        was wrong (18.4 dB read, 39.8 dB by a ripple transient).
      - serious
      - A 1 kHz ripple transient from zero is printed beside the AC figure
        and judged. VREF at the operating point is printed.
-     - psrr at five corners (runs). The AC figure at 1 kHz still depends on
-       the operating point (note 21), listed in signoff/pending.
+     - psrr at five corners (runs). The AC now follows an operating point
+       seeded from the running state and agrees with the ripple within
+       0.04 dB (RV16, note 39).
    * - RV12
      - The DC temperature sweep followed a state that is no equilibrium
        (1910 ppm/C read, 155 ppm/C true, at fs bcs 1.08 V).
      - serious
      - Each of 13 temperatures starts from zero with its own supply ramp,
        and every point must settle.
-     - tempco at five corners (runs, 4.1 to 17.6 ppm/C).
+     - tempco at five corners (runs, 6.0 to 15.7 ppm/C).
    * - RV13
      - The sense npn saturated at fs bcs 1.08 V, against its comment.
      - minor
@@ -335,9 +344,9 @@ start-up settles within 9.4 us.
      - minor
      - Tail margin judged by a goal. The limits judge startup_time over the
        20 samples of startup_state.
-     - vref goals (runs), ``make crossings`` (tail 44 mV above the rule at
-       ss bcs 1.32 V 125 C, the least of the 40 crossings), startup_time
-       over 20 samples (runs).
+     - vref goals (runs), ``make crossings`` (least margin 51 mV, at ss bcs
+       1.08 V -40 C, of the 40 crossings), startup_time over 20 samples
+       (runs).
    * - RV15
      - Small-signal benches fell back to ngspice's transient operating point
        at most corners, in a state of luck, and nothing judged VREF there.
@@ -346,7 +355,8 @@ start-up settles within 9.4 us.
        its full value, the same at every corner (note 20). VREF there is
        bounded by a goal.
      - psrr and stability at five corners with goals on VREF at the
-       operating point (runs, 0.4999 to 0.5052 V).
+       operating point (runs, 0.4983 to 0.5036 V). The operating point is
+       now seeded from the transient and solved again (RV16).
 
 5. Trimmed error over 200 samples
 =================================
@@ -400,10 +410,9 @@ error.
 
 The reference that met every row of the specification (commit 7f99941) was
 reviewed beyond what CI runs. The table below lists the findings and their
-cover. Figures of the present design come from ``signoff sim`` runs of the
-named bench at the five corners, nominal sample, at commit a0f8822 (the
-circuit of 2b66dee, vref_core and vref_mirror extracted), unless a row names
-another run.
+cover. Figures of the present design come from the named bench in the
+clean-clone run at commit 297287e (nominal sample unless a row gives samples,
+vref_core and vref_mirror extracted), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -575,10 +584,11 @@ gives the devices whose area changed.
      - 7.3 pF
      - 5.4 pF
 
-The node figures below come from ``make loop-budget`` (the loop_budget
-deck: admittance of each node at 10 MHz, gm from the operating point) at
-commit 058a5c7, and the loop figures from the stability bench (loop broken
-at PG, after the seeded operating point) at commit a0f8822. The ND pole is
+The node figures below come from the loop_budget deck (admittance of each
+node at 10 MHz, gm from the operating point), run at the five corners as
+``make loop-budget`` runs it, on the circuit of commit 2b66dee. The loop
+figures come from the stability bench (loop broken at PG, after the seeded
+operating point) in the clean-clone run at commit 297287e. The ND pole is
 gm3 over C(ND), and the second pole gm6 over C(N1) + C(PG).
 
 .. list-table::
@@ -646,48 +656,76 @@ typ_1p20V_27C with the mismatch of one block at a time, the others' devices
 set to mm_ok=0 in scratch copies under build/, never in ip/. The table below
 gives, for each block, the sigma of VREF at code 16 before trim (V16), that
 sigma's share of the variance with every block's mismatch drawn, and the
-worst trimmed error. The first columns are from the design as it stood at
-commit 7f99941 (run from 22:43 to 23:27 on 2026-12-25), before the resizing
-of section 8. With 20 samples each share is uncertain by about 30 %.
+worst trimmed error, first for the design at commit 7f99941 (run from 22:43
+to 23:27 on 2026-12-25), before the resizing of section 8, then for the
+circuit of commit 2b66dee (run from 00:14 to 01:08 on 2026-12-26). With 20
+samples each share is uncertain by about 30 %.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - V16 sigma at 7f99941 (%)
-     - Share (%)
-     - Trimmed worst (%)
+     - V16 sigma, 7f99941
+     - Share
+     - Trimmed worst
+     - V16 sigma, 2b66dee
+     - Share
+     - Trimmed worst
    * - core array
-     - 0.708
-     - 32.3
-     - 0.739
+     - 0.708 %
+     - 32.3 %
+     - 0.739 %
+     - 0.714 %
+     - 39.5 %
+     - 0.640 %
    * - core resistors
-     - 0.402
-     - 10.4
-     - 0.504
+     - 0.402 %
+     - 10.4 %
+     - 0.504 %
+     - 0.405 %
+     - 12.7 %
+     - 0.401 %
    * - mirror
-     - 0.466
-     - 13.9
-     - 0.418
+     - 0.466 %
+     - 13.9 %
+     - 0.418 %
+     - 0.467 %
+     - 16.8 %
+     - 0.332 %
    * - amplifier
-     - 0.690
-     - 30.5
-     - 0.305
-   * - ladder
-     - 0.084
-     - 0.5
-     - 0.304
+     - 0.690 %
+     - 30.5 %
+     - 0.305 %
+     - 0.423 %
+     - 13.8 %
+     - 0.317 %
+   * - trim ladder
+     - 0.084 %
+     - 0.5 %
+     - 0.304 %
+     - 0.084 %
+     - 0.5 %
+     - 0.397 %
    * - start-up
-     - 0.001
-     - 0.0
-     - 0.171
+     - 0.001 %
+     - 0.0 %
+     - 0.171 %
+     - 0.001 %
+     - 0.0 %
+     - 0.317 %
    * - every block
-     - 1.244
-     - 100.0
-     - 0.805
+     - 1.244 %
+     - 100 %
+     - 0.805 %
+     - 1.138 %
+     - 100 %
+     - 0.694 %
 
 The core array leads the trimmed error, because its mismatch is a PTAT slope
-that one trim at 27 C cannot remove. The amplifier's and the mirror's
-offsets are mostly trimmed out, but they took 44 % of the untrimmed
-variance, and the mirror's and the amplifier's input devices were resized
-for them (section 8).
+that one trim at 27 C cannot remove. The amplifier's offset took 30 % of the
+untrimmed variance and mostly trimmed out. The larger pair and load brought
+its sigma from 0.69 to 0.42 %. The mirror's sigma did not move, because its
+0.5/58 um source resistors add a mismatch of their own. A run with only the
+start-up's mismatch still shows 0.17 to 0.32 % after trim, the design's own
+error, which every column carries. The 200-sample tail (section 5) did not
+follow the 20-sample worst down (doc/failures.rst note 41).

@@ -1,6 +1,6 @@
-==========================
+===========================
 Indigo-vref design failures
-==========================
+===========================
 
 Each note gives what failed, the run that showed it, the cause and the fix.
 Runs are ``signoff sim signoff/indigo_vref.toml BENCH --corner CORNER`` on the
@@ -606,3 +606,37 @@ carry no current.
 Fix: the seeded operating point allows gmin stepping after Newton (note 39).
 At typ, the netlist without the dummies under plain Newton gives the noise
 bench's figure to eight digits (709.62335 against 709.62334 nV/rtHz).
+
+41. Trimmed error over 200 samples above 0.75 %: three attempts
+===============================================================
+
+The goal of at most 0.75 % trimmed error over 200 samples at both corners of
+``make mismatch-200`` was not reached (doc/design_review.rst section 5).
+The 1 % stretch row is met at every corner in CI (worst 0.90 % at
+slow_1p08V_m40C), and missed by one sample of 20 at the ss, bcs crossing
+(1.03 %, doc/crossings.rst).
+
+1. Budget of the earlier design (``make mismatch-budget`` at 7f99941): the
+   core array led the trimmed error (0.74 % worst alone), while the
+   amplifier and the mirror took 44 % of the untrimmed variance and mostly
+   trimmed out.
+2. The design as built, with a larger pair and loads and degenerated mirror
+   legs: the amplifier's V16 sigma fell from 0.69 to 0.42 % and the whole
+   from 1.24 to 1.14 % (``make mismatch-budget`` on 2b66dee), but 200
+   samples gave 1.024 % worst at typ_1p20V_27C and 1.165 % at
+   fs_1p08V_125C, against 0.846 % and 1.179 % before. The mirror's V16
+   sigma stayed at 0.47 %, because its 0.5/58 um source resistors add a
+   mismatch of their own.
+3. Sixteen npn13G2 a unit in place of nine, on a scratch copy of the core
+   schematic, trim bench over 20 samples at typ_1p20V_27C with
+   ``--schematic``: worst 0.863 % against 0.866 % with nine, sigma 0.194 %
+   against 0.178 %, and the mean rose from 0.33 to 0.53 % because the new
+   current density moved the design's own slope (R1 was not derived
+   again). No gain showed within 20 samples.
+
+Cause: the trimmed error is the part of each sample's slope over
+temperature that one trim at 27 C cannot remove. It is spread over the core
+array, the core resistors and the mirror, each a PTAT or a drifting
+current ratio, so no single block's area brings the 200-sample tail under
+0.75 %. The best figures, 1.024 % and 1.165 %, are listed in
+signoff/pending.

@@ -264,32 +264,30 @@ def plot_vref_temperature(curves, netlist, path):
     save(figure, path)
 
 
-def plot_psrr(curves, netlist, path):
-    """curves maps a corner to its frequencies and rejection in dB."""
+def plot_frequency(curves, netlist, path, label_y, subject, log_y=False):
+    """curves maps a corner to its frequencies and one value at each."""
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for label, (frequencies, rejection) in merge_equal(curves):
-        axes.semilogx(frequencies, rejection, label=label)
+    draw = axes.loglog if log_y else axes.semilogx
+    for label, (frequencies, values) in merge_equal(curves):
+        draw(frequencies, values, label=label)
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
+    axes.set_ylabel(label_y)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize="small")
-    axes.set_title(title("Supply rejection at VREF, 20 pF cap_cmim, code 16", netlist),
-                   fontsize="medium")
+    axes.set_title(title(subject, netlist), fontsize="medium")
     save(figure, path)
+
+
+def plot_psrr(curves, netlist, path):
+    """curves maps a corner to its frequencies and rejection in dB."""
+    plot_frequency(curves, netlist, path, "PSRR (dB)",
+                   "Supply rejection at VREF, 20 pF cap_cmim, code 16")
 
 
 def plot_noise(curves, netlist, path):
     """curves maps a corner to its frequencies and density in nV/rtHz."""
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for label, (frequencies, densities) in merge_equal(curves):
-        axes.loglog(frequencies, densities, label=label)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Noise density (nV/rtHz)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize="small")
-    axes.set_title(title("Output noise density at VREF, 20 pF cap_cmim, code 16", netlist),
-                   fontsize="medium")
-    save(figure, path)
+    plot_frequency(curves, netlist, path, "Noise density (nV/rtHz)",
+                   "Output noise density at VREF, 20 pF cap_cmim, code 16", log_y=True)
 
 
 def plot_loop_gain(curves, netlist, path):

@@ -23,32 +23,60 @@ Every mirror unit has 30 kOhm of rppd in its source. The amplifier's bias is a s
 
 ## 2. Results
 
-The table below gives the figures of the present design against the specification's limits, from the whole `signoff run` of each configuration that `make test` made in a clean clone on 2026-12-25 at commit d9dbcd7 (exit 0 in 1299 s on 8 cores, every configuration SIGNOFF PASS). Rows of signoff/indigo_vref.toml are simulated with vref_core and vref_mirror extracted (Magic, capacitance only) and the amplifier, trim ladder and start-up on their schematics, marked "extracted". The two rows of vref_core.toml and vref_mirror.toml take only their own block from its layout. The derivation row compares the derivation with ngspice on the npn13G2 units alone, with no layout. The model row compares the Verilog-A model, fitted at each corner from block runs, with the whole macro on transistors. Rows with samples give the range over 20 fixed-seed mismatch samples at each corner. The trim bench sweeps temperature and supply itself, so the lock judges it at four corners.
+The table below gives the figures of the present design against the specification's limits and the design's own goals, from the whole `signoff run` of each configuration that .ci/run made in a clean clone with an empty HOME on 2026-12-26 at commit 297287e (exit 0 in 27 min 58 s on 8 cores; indigo_vref SIGNOFF OPEN with only the goals of signoff/pending open, vref_core and vref_mirror SIGNOFF PASS). Rows of signoff/indigo_vref.toml are simulated with vref_core and vref_mirror extracted (Magic, capacitance only) and the amplifier, trim ladder and start-up on their schematics, marked "extracted". The two rows of vref_core.toml and vref_mirror.toml take only their own block from its layout. The derivation row compares the derivation with ngspice on the npn13G2 units alone, with no layout. The model row compares the Verilog-A model, fitted at each corner from block runs, with the whole macro on transistors. Rows with samples give the range over 20 fixed-seed mismatch samples at each corner. The trim bench sweeps temperature and supply itself, so the lock judges it at four corners.
 
 | Row (bench) | Source | Limit | typ, 1.20 V, 27 C | slow, 1.08 V, -40 C | fast, 1.32 V, 125 C | fs, 1.08 V, 125 C | fs, 1.08 V, -40 C |
 |---|---|---|---|---|---|---|---|
-| VREF before trim, code 16 (vref) | extracted | 0.485 to 0.515 V at typ | 0.5027 | - | - | - | - |
-| VREF before trim, code 16 (vref) | extracted | 0.480 to 0.525 V | 0.5027 | 0.5052 | 0.5011 | 0.4999 | 0.5013 |
-| Worst error after trim, 20 samples (trim) | extracted | at most 2 %, stretch 1 % | 0.15 to 0.81 | 0.23 to 1.04 | 0.15 to 0.85 | 0.19 to 0.89 | - |
-| Predicted less measured worst error, 20 samples (trim) | model and extracted | goal -1 to 1 % | -0.66 to 0.07 | -0.81 to -0.07 | -0.67 to 0.08 | -0.70 to 0.06 | - |
-| Box tempco (tempco) | extracted | at most 75 ppm/C | 4.1 | 5.7 | 4.1 | 17.6 | 17.6 |
-| Box tempco, core alone drawn (vref_core.toml) | extracted | at most 75 ppm/C | 3.8 | 5.3 | 3.9 | 18.1 | 18.1 |
-| PSRR at 1 kHz, ripple transient (psrr) | extracted | at least 40 dB | 53.7 | 43.8 | 50.1 | 43.0 | 45.7 |
-| PSRR at 10 MHz (psrr) | extracted | at least 25 dB, stretch 35 dB | 53.0 | 52.7 | 53.3 | 52.6 | 51.2 |
-| PSRR at 10 MHz, mirror alone drawn (vref_mirror.toml) | extracted | at least 25 dB | 53.0 | 52.7 | 53.3 | 52.6 | 51.2 |
-| Phase margin (stability) | extracted | at least 50 deg | 81.2 | 81.1 | 79.7 | 79.4 | 75.8 |
-| Start-up time, 20 samples, worst (startup) | extracted | at most 100 us | 4.2 | 8.5 | 2.3 | 2.4 | 4.4 |
-| VREF at the end of every start-up run, 20 samples (startup) | extracted | 0.480 to 0.525 V | 0.488 to 0.514 | 0.491 to 0.517 | 0.484 to 0.513 | 0.483 to 0.512 | 0.488 to 0.513 |
-| Supply current (idd) | extracted | at most 40 uA at typ | 26.5 | - | - | - | - |
+| VREF before trim, code 16 (vref) | extracted | 0.485 to 0.515 V at typ | 0.5014 | - | - | - | - |
+| VREF before trim, code 16 (vref) | extracted | 0.480 to 0.525 V | 0.5014 | 0.5036 | 0.4993 | 0.4983 | 0.4996 |
+| Worst error after trim, 20 samples (trim) | extracted | at most 2 %, stretch 1 % | 0.21 to 0.69 | 0.24 to 0.90 | 0.17 to 0.72 | 0.19 to 0.72 | - |
+| Predicted less measured worst error, 20 samples (trim) | model and extracted | goal -1 to 1 % | -0.51 to 0.00 | -0.75 to -0.07 | -0.55 to -0.03 | -0.55 to -0.03 | - |
+| Box tempco (tempco) | extracted | at most 75 ppm/C | 7.3 | 11.6 | 6.0 | 15.7 | 15.7 |
+| Box tempco, core alone drawn (vref_core.toml) | extracted | at most 75 ppm/C | 7.0 | 11.0 | 5.9 | 16.4 | 16.4 |
+| PSRR at 1 kHz, ripple transient (psrr) | extracted | at least 40 dB | 59.7 | 43.5 | 50.4 | 43.8 | 43.6 |
+| PSRR at 1 kHz, AC (psrr) | extracted | goal 60 dB, within 1 dB of the ripple | 59.7 | 43.5 | 50.4 | 43.8 | 43.6 |
+| PSRR at DC, two operating points (psrr) | extracted | goal 60 dB | 60.8 | 44.2 | 50.5 | 44.0 | 44.2 |
+| Line regulation (psrr) | extracted | stretch -0.2 to 0.2 %/V | 0.18 | -1.23 | 0.60 | 1.27 | -1.23 |
+| Least PSRR, 10 Hz to 100 MHz, AC (psrr) | extracted | goal 40 dB | 28.5 at 158 kHz | 27.2 at 126 kHz | 31.3 at 224 kHz | 27.3 at 224 kHz | 27.0 at 200 kHz |
+| Least PSRR less the ripple transient at its frequency (psrr) | extracted | goal within 1 dB | 0.000 | 0.001 | 0.000 | 0.003 | 0.002 |
+| PSRR at 10 MHz (psrr) | extracted | at least 25 dB, stretch 35 dB | 55.9 | 56.5 | 54.3 | 54.0 | 53.8 |
+| PSRR at 10 MHz, mirror alone drawn (vref_mirror.toml) | extracted | at least 25 dB | 55.9 | 56.5 | 54.3 | 54.0 | 53.8 |
+| Phase margin (stability) | extracted | at least 50 deg | 71.8 | 73.8 | 66.2 | 67.7 | 68.3 |
+| Start-up time from the start of the 10 us ramp, 20 samples (startup) | extracted | at most 100 us | 14.8 to 15.0 | 27.1 to 28.0 | 8.8 to 9.0 | 10.8 to 11.2 | 15.1 to 15.2 |
+| VREF at the end of every start-up run, 20 samples (startup) | extracted | 0.480 to 0.525 V | 0.487 to 0.512 | 0.491 to 0.512 | 0.483 to 0.513 | 0.482 to 0.512 | 0.487 to 0.508 |
+| Supply current (idd) | extracted | at most 40 uA at typ | 26.9 | - | - | - | - |
+| Output noise at 1 kHz (noise) | extracted | goal 400 nV/rtHz | 710 | 675 | 723 | 745 | 613 |
+| Output noise, 0.1 to 10 Hz (noise) | extracted | goal 23 uVrms | 28.8 | 27.7 | 29.9 | 31.5 | 26.2 |
+| Output noise, 10 Hz to 100 kHz (noise) | extracted | recorded, uVrms | 166 | 151 | 175 | 177 | 145 |
 | Vbe of the derivation against ngspice (derivation) | schematic | at most 4 mV | 0.00001 | 0.00002 | 0.00001 | 0.00001 | 0.00001 |
-| Model against transistors (model) | model | at most 2 mV | 0.36 | 0.39 | 0.35 | 0.35 | 0.35 |
-| Amplifier offset fitted by the model, at the taps (model) | model | -1 to 1 mV, row and goal of the design | 0.24 | 0.24 | 0.25 | 0.25 | 0.25 |
+| Model against transistors (model) | model | at most 2 mV | 0.40 | 0.41 | 0.41 | 0.42 | 0.42 |
+| Amplifier offset fitted by the model, at the taps (model) | model | -1 to 1 mV, row and goal of the design | 0.05 | 0.06 | 0.03 | 0.04 | 0.04 |
 
-The supply current row holds at the typical corner only. The goals of signoff/indigo_vref.toml bound the saturation margin of every device of the signal path (at least 0, least 86 mV, the tail at fs_1p08V_125C), the offset between the core nodes (within 1 mV, at most 0.74 mV), HOLDB at rest (under 5 mV below VDD), VREF at the operating point of the small-signal benches, the trim ladder's steps, switch Ron, gate current and leakage, the model's fitted offset and the trim prediction. The stretch row of 1 % after trim is missed by one sample at the slow corner (1.04 %), and stands in signoff/pending with the other open findings. The PSRR row takes a 1 kHz ripple transient from zero. The AC figure beside it depends on how ngspice reaches the operating point, and that finding stands in signoff/pending too.
+The supply current row holds at the typical corner only. The goals of signoff/indigo_vref.toml bound the saturation margin of every device of the signal path (at least 0, least 52 mV, mirror leg A at fs_1p08V_m40C), the offset between the core nodes (within 1 mV, at most 0.21 mV), HOLDB at rest (under 5 mV below VDD), VREF at the operating point of the small-signal and noise benches, the trim ladder's steps, switch Ron, gate current and leakage, the model's fitted offset and the trim prediction. Five goals are missed and stand in signoff/pending with their best figures and the three attempts recorded for each in doc/failures.rst: the least PSRR over frequency (40 dB), PSRR at DC and at 1 kHz (60 dB), and the output noise at 1 kHz and from 0.1 to 10 Hz. The 1 % stretch row after trim is met at every corner. The PSRR row takes a 1 kHz ripple transient from zero, and the AC figure beside it, after an operating point seeded from the running state, agrees within 0.04 dB. The start-up time is counted from the start of the supply ramp, because at the fast corner VREF reaches its band before the ramp ends.
 
-The planted faults are caught in the same run. fault_startup_hold (the HOLDB driver's PMOS source on VSS) fails startup_time. fault_amp_load (the first-stage load of the amplifier drawn with two fingers on its output side) fails vref_untrimmed_typ (0.6712 V at typ), and as fault_amp_load_model it moves the model's fitted offset to 22.3 to 22.9 mV at the taps over the five corners, past the bounds of the row model_offset, which its goal shares. fault_mirror_via (a via left out of the mirror's output leg) fails lvs of vref_mirror.
+The planted faults are caught in the same run. fault_startup_hold (the HOLDB driver's PMOS source on VSS) fails startup_time. fault_amp_load (the first-stage load of the amplifier drawn with two fingers on its output side) fails vref_untrimmed_typ (0.6690 V at typ), and as fault_amp_load_model it moves the model's fitted offset to 21.9 to 22.0 mV at the taps over the five corners, past the bounds of the row model_offset, which its goal shares. fault_mirror_via (a via left out of the mirror's output leg) fails lvs of vref_mirror.
 
-Runs outside CI are recorded as follows. `make crossings` runs each block's shortest bench at the 40 crossings of process, passives, supply and temperature, and the trim bench over 20 samples at the ten pairs of process and passives, and its tables are doc/crossings.rst. `make mismatch-200` gives the trimmed error over 200 samples, recorded in doc/design_review.rst section 5. `make ladder` gives the trim ladder's steps at three corners, recorded beside RV4 in the same document.
+The supply rejection and the output noise at the five corners are shown below, drawn by doc/plots.py (`make plots`) from bench runs on 2026-12-26 at commit 0851356, whose circuit is that of 297287e. The rejection comes from the AC after the seeded operating point, and the noise from the noise bench on the Sparse solver.
+
+![PSRR over frequency](doc/psrr_frequency.png)
+
+![Output noise density](doc/noise_density.png)
+
+The mismatch budget below comes from `make mismatch-budget` on the circuit of commit 2b66dee (that of 297287e): the trim bench over 20 samples at typ_1p20V_27C with the mismatch of one block at a time. It gives the sigma of VREF at code 16 before trim, its share of the variance with every block drawn, and the worst error after trim.
+
+| Block | Sigma before trim | Share | Worst after trim |
+|---|---|---|---|
+| core array | 0.714 % | 39.5 % | 0.640 % |
+| core resistors | 0.405 % | 12.7 % | 0.401 % |
+| mirror | 0.467 % | 16.8 % | 0.332 % |
+| amplifier | 0.423 % | 13.8 % | 0.317 % |
+| trim ladder | 0.084 % | 0.5 % | 0.397 % |
+| start-up | 0.001 % | 0.0 % | 0.317 % |
+| every block | 1.138 % | 100 % | 0.694 % |
+
+Over 200 samples (`make mismatch-200`, same circuit) the worst error after trim is 1.024 % at typ_1p20V_27C and 1.165 % at fs_1p08V_125C, above the goal of 0.75 %, which stands in signoff/pending.
+
+Runs outside CI are recorded as follows. `make crossings` runs each block's shortest bench at the 40 crossings of process, passives, supply and temperature, and the trim bench over 20 samples at the ten pairs of process and passives, and its tables are doc/crossings.rst. `make mismatch-200` gives the trimmed error over 200 samples and `make mismatch-budget` each block's share of it, recorded in doc/design_review.rst sections 5 and 9. `make loop-budget` gives the loop's node capacitances and poles (section 8 there), and `make psrr-100hz` the AC beside a 100 Hz ripple. `make ladder` gives the trim ladder's steps at three corners, recorded beside RV4 in the same document.
 
 ## 3. Use
 
@@ -94,9 +122,17 @@ The main job runs the derivation and then the whole reference at the typical cor
 
     make run
 
-The tests run the unit tests in a virtual environment under build/, draw both layouts, measure LU.b and the wide-metal spacing rules on them, compile the model, and run `signoff run` on each configuration in signoff/:
+The tests run the unit tests in a virtual environment under build/, draw both layouts, measure LU.b and the wide-metal spacing rules on them, compile the model, and run `signoff run` on each configuration in signoff/, printing the CPU time of each:
 
     make test
+
+The clean-clone run at commit 297287e took the CPU time below for each configuration, simulations included. The machine ran one other job of two ngspice processes at the same time, so the elapsed times are upper bounds.
+
+| Configuration | Elapsed | CPU (user + system) |
+|---|---|---|
+| signoff/indigo_vref.toml | 1590 s | 8795 core-s |
+| signoff/vref_core.toml | 25 s | 120 core-s |
+| signoff/vref_mirror.toml | 17 s | 71 core-s |
 
 Longer runs outside CI are `make benches` (every bench at the five corners, nominal sample), `make trim-corners`, `make ladder`, `make crossings`, `make mismatch-200`, `make mismatch-budget` (the trim bench with the mismatch of one block at a time), `make psrr-100hz` (AC beside a 100 Hz ripple) and `make loop-budget` (node capacitances and poles of the loop). `make png` redraws the layout pictures and `make plots` the datasheet's curves.
 
