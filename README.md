@@ -23,7 +23,7 @@ Every mirror unit has 30 kOhm of rppd in its source. The amplifier's bias is a s
 
 ## 2. Results
 
-The table below gives the figures of the present design against the specification's limits and the design's own goals, from the whole `signoff run` of each configuration that .ci/run made in a clean clone with an empty HOME on 2026-12-26 at commit 297287e (exit 0 in 27 min 58 s on 8 cores; indigo_vref SIGNOFF OPEN with only the goals of signoff/pending open, vref_core and vref_mirror SIGNOFF PASS). Rows of signoff/indigo_vref.toml are simulated with vref_core and vref_mirror extracted (Magic, capacitance only) and the amplifier, trim ladder and start-up on their schematics, marked "extracted". The two rows of vref_core.toml and vref_mirror.toml take only their own block from its layout. The derivation row compares the derivation with ngspice on the npn13G2 units alone, with no layout. The model row compares the Verilog-A model, fitted at each corner from block runs, with the whole macro on transistors. Rows with samples give the range over 20 fixed-seed mismatch samples at each corner. The trim bench sweeps temperature and supply itself, so the lock judges it at four corners.
+The table below gives the figures of the present design against the specification's limits and the design's own goals, from the whole `signoff run` of each configuration that .ci/run made in a clean clone with an empty HOME on 2026-12-26 at commit e17e78d (exit 0 in 23 min 6 s on 8 cores; indigo_vref SIGNOFF OPEN with only the goals of signoff/pending open, vref_core and vref_mirror SIGNOFF PASS). A run at commit 297287e, whose code is the same, gave every figure identically. Rows of signoff/indigo_vref.toml are simulated with vref_core and vref_mirror extracted (Magic, capacitance only) and the amplifier, trim ladder and start-up on their schematics, marked "extracted". The two rows of vref_core.toml and vref_mirror.toml take only their own block from its layout. The derivation row compares the derivation with ngspice on the npn13G2 units alone, with no layout. The model row compares the Verilog-A model, fitted at each corner from block runs, with the whole macro on transistors. Rows with samples give the range over 20 fixed-seed mismatch samples at each corner. The trim bench sweeps temperature and supply itself, so the lock judges it at four corners.
 
 | Row (bench) | Source | Limit | typ, 1.20 V, 27 C | slow, 1.08 V, -40 C | fast, 1.32 V, 125 C | fs, 1.08 V, 125 C | fs, 1.08 V, -40 C |
 |---|---|---|---|---|---|---|---|
@@ -126,13 +126,13 @@ The tests run the unit tests in a virtual environment under build/, draw both la
 
     make test
 
-The clean-clone run at commit 297287e took the CPU time below for each configuration, simulations included. The machine ran one other job of two ngspice processes at the same time, so the elapsed times are upper bounds.
+The clean-clone run at commit e17e78d took the CPU time below for each configuration, simulations included, with nothing else running on the machine.
 
 | Configuration | Elapsed | CPU (user + system) |
 |---|---|---|
-| signoff/indigo_vref.toml | 1590 s | 8795 core-s |
-| signoff/vref_core.toml | 25 s | 120 core-s |
-| signoff/vref_mirror.toml | 17 s | 71 core-s |
+| signoff/indigo_vref.toml | 1301 s | 8415 core-s |
+| signoff/vref_core.toml | 26 s | 127 core-s |
+| signoff/vref_mirror.toml | 16 s | 68 core-s |
 
 Longer runs outside CI are `make benches` (every bench at the five corners, nominal sample), `make trim-corners`, `make ladder`, `make crossings`, `make mismatch-200`, `make mismatch-budget` (the trim bench with the mismatch of one block at a time), `make psrr-100hz` (AC beside a 100 Hz ripple) and `make loop-budget` (node capacitances and poles of the loop). `make png` redraws the layout pictures and `make plots` the datasheet's curves.
 
