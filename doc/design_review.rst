@@ -584,12 +584,13 @@ gives the devices whose area changed.
      - 7.3 pF
      - 5.4 pF
 
-The node figures below come from the loop_budget deck (admittance of each
-node at 10 MHz, gm from the operating point), run at the five corners as
-``make loop-budget`` runs it, on the circuit of commit 2b66dee. The loop
-figures come from the stability bench (loop broken at PG, after the seeded
-operating point) in the clean-clone run at commit 297287e. The ND pole is
-gm3 over C(ND), and the second pole gm6 over C(N1) + C(PG).
+The node figures below come from the loop_budget deck (admittance of each node
+at 10 MHz, gm from the operating point), run at the five corners as ``make
+loop-budget`` runs it, on the circuit of commit 2b66dee with vref_core and
+vref_mirror extracted and the amplifier on its schematic. The loop figures
+come from the stability bench (loop broken at PG, after the seeded operating
+point) in the clean-clone run at commit 297287e. The ND pole is gm3 over
+C(ND), and the second pole gm6 over C(N1) + C(PG).
 
 .. list-table::
    :header-rows: 1
@@ -653,13 +654,15 @@ would bring the ND pole under the crossover (note 37).
 
 ``make mismatch-budget`` runs the trim bench over 20 fixed-seed samples at
 typ_1p20V_27C with the mismatch of one block at a time, the others' devices
-set to mm_ok=0 in scratch copies under build/, never in ip/. The table below
-gives, for each block, the sigma of VREF at code 16 before trim (V16), that
-sigma's share of the variance with every block's mismatch drawn, and the
-worst trimmed error, first for the design at commit 7f99941 (run from 22:43
-to 23:27 on 2026-12-25), before the resizing of section 8, then for the
-circuit of commit 2b66dee (run from 00:14 to 01:08 on 2026-12-26). With 20
-samples each share is uncertain by about 30 %.
+set to mm_ok=0 in scratch copies under build/, never in ip/. vref_core and
+vref_mirror are simulated from copies of their extracted netlists, the other
+blocks from copies of their schematics. The table below gives, for each block,
+the sigma of VREF at code 16 before trim (V16), that sigma's share of the
+variance with every block's mismatch drawn, and the worst trimmed error, first
+for the design at commit 7f99941 (run from 22:43 to 23:27 on 2026-12-25),
+before the resizing of section 8, then for the circuit of commit 2b66dee (run
+from 00:14 to 01:08 on 2026-12-26). With 20 samples each share is uncertain by
+about 30 %.
 
 .. list-table::
    :header-rows: 1

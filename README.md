@@ -56,13 +56,13 @@ The supply current row holds at the typical corner only. The goals of signoff/in
 
 The planted faults are caught in the same run. fault_startup_hold (the HOLDB driver's PMOS source on VSS) fails startup_time. fault_amp_load (the first-stage load of the amplifier drawn with two fingers on its output side) fails vref_untrimmed_typ (0.6690 V at typ), and as fault_amp_load_model it moves the model's fitted offset to 21.9 to 22.0 mV at the taps over the five corners, past the bounds of the row model_offset, which its goal shares. fault_mirror_via (a via left out of the mirror's output leg) fails lvs of vref_mirror.
 
-The supply rejection and the output noise at the five corners are shown below, drawn by doc/plots.py (`make plots`) from bench runs on 2026-12-26 at commit 0851356, whose circuit is that of 297287e. The rejection comes from the AC after the seeded operating point, and the noise from the noise bench on the Sparse solver.
+The supply rejection and the output noise at the five corners are shown below, drawn by doc/plots.py (`make plots`) from bench runs on 2026-12-26 at commit 0851356, whose circuit is that of 297287e, with vref_core and vref_mirror extracted (marked extracted, as in the table above). The rejection comes from the AC after the seeded operating point, and the noise from the noise bench on the Sparse solver.
 
 ![PSRR over frequency](doc/psrr_frequency.png)
 
 ![Output noise density](doc/noise_density.png)
 
-The mismatch budget below comes from `make mismatch-budget` on the circuit of commit 2b66dee (that of 297287e): the trim bench over 20 samples at typ_1p20V_27C with the mismatch of one block at a time. It gives the sigma of VREF at code 16 before trim, its share of the variance with every block drawn, and the worst error after trim.
+The mismatch budget below comes from `make mismatch-budget` on the circuit of commit 2b66dee (that of 297287e), with vref_core and vref_mirror extracted: the trim bench over 20 samples at typ_1p20V_27C with the mismatch of one block at a time. It gives the sigma of VREF at code 16 before trim, its share of the variance with every block drawn, and the worst error after trim.
 
 | Block | Sigma before trim | Share | Worst after trim |
 |---|---|---|---|
