@@ -15,7 +15,8 @@ RT3   0    T3   1k
 RT2   0    T2   1k
 RT1   0    T1   1k
 RT0   0    T0   1k
-XDUT  VDD 0 VREF T0 T1 T2 T3 T4 indigo_vref
+REN   VDD  EN   1k
+XDUT  VDD 0 VREF EN T0 T1 T2 T3 T4 indigo_vref
 XCL   VREF 0 cap_cmim w=115u l=115u
 
 * unit AC current into each node in turn

@@ -34,7 +34,6 @@ MIRROR_DRAINS = (0.44, 0.50, 0.56)
 AMP_COARSE = (-50e-3, 50e-3, 0.1e-3)
 AMP_FINE_HALF = 0.4e-3
 AMP_FINE_STEP = 1e-6
-STARTUP_PG = 0.7
 
 # transistor sweep: one transient a temperature, supply and code stepped
 RAMP = 10e-6
@@ -46,6 +45,13 @@ SUPPLY_EDGE = 2e-6
 CODE_EDGE = 10e-9
 SETTLED_PP = 0.1e-3
 VREF_RANGE = (0.25, 0.85)
+
+# EN low from the start, leakage averaged over the last window
+OFF_END = 40e-6
+OFF_WINDOW = 10e-6
+OFF_CODE = 16
+OFF_VREF_MAX = 10e-3
+OFF_SETTLED = 0.1
 
 
 class BenchError(RuntimeError):
@@ -89,12 +95,11 @@ def run_core(folder, header, netlist):
     lines = ["* model: core and start-up sense, equal currents into A and B",
              *header_lines(header, netlist),
              f"VDD   VDD 0 {VDD_REF}",
-             f"VPG   PG  0 {STARTUP_PG}",
              "ILEG  0   AS 1u",
              "VLEG  AS  A  0",
              "FLEG  0   B  VLEG 1",
              "XCORE A B TA TB 0 vref_core",
-             "XSU   VDD 0 PG A HOLDB vref_startup",
+             "XSU   VDD 0 A HOLDB vref_startup",
              ".control", "option noinit", "option noopiter", "set wr_singlescale", "set wr_vecnames"]
     for temp in TEMPS:
         lines += [f"option temp={temp:g}", f"dc ILEG {start:g} {stop:g} {step:g}",
@@ -152,9 +157,10 @@ def run_amp(folder, header, netlist, points, name, sweeps):
              *header_lines(header, netlist),
              f"VDD  VDD   0 {VDD_REF}",
              f"VHB  HOLDB 0 {VDD_REF}",
+             "REN  VDD   EN 1k",
              "VCM  INN   0 0.4",
              "VIN  INP   INN 0",
-             "XAMP VDD 0 INP INN OUT HOLDB vref_amp",
+             "XAMP VDD 0 INP INN OUT HOLDB EN vref_amp",
              ".control", "option noinit", "option noopiter", "set wr_singlescale", "set wr_vecnames"]
     for key, point in points.items():
         temp, vdd = key
@@ -217,11 +223,43 @@ def run_ladder(folder, header, netlist, currents):
     return {key: read_printed(log, name) for key, name in names.items()}
 
 
+def run_disabled(folder, header, netlist, top):
+    """Supply current with EN low at the corner's supply and temperature."""
+    start, middle = OFF_END - OFF_WINDOW, OFF_END - OFF_WINDOW / 2
+    lines = ["* model: whole macro on transistors, EN low",
+             *header_lines(header, netlist), f".include {top}",
+             f"VSUP SUP 0 PWL(0 0 {RAMP:.9g} {{vdd}})", "RSUP SUP VDD 10"]
+    for bit in range(5):
+        level = f"PWL(0 0 {RAMP:.9g} {{vdd}})" if (OFF_CODE >> bit) & 1 else "0"
+        lines += [f"VT{bit} P{bit} 0 {level}", f"RT{bit} P{bit} T{bit} 1k"]
+    lines += ["REN 0 EN 1k", "XDUT VDD 0 VREF EN T0 T1 T2 T3 T4 indigo_vref", "CL VREF 0 20p",
+              ".control", "option noinit", "save i(vsup) v(vref)",
+              f"tran 0.1u {OFF_END:.9g} uic",
+              f"meas tran m_early AVG i(vsup) FROM={start:.9g} TO={middle:.9g}",
+              f"meas tran m_late AVG i(vsup) FROM={middle:.9g} TO={OFF_END:.9g}",
+              f"meas tran m_vref MAX v(vref) FROM={start:.9g} TO={OFF_END:.9g}",
+              "let off_early = -m_early", "let off_late = -m_late", "let off_vref = m_vref",
+              "print off_early off_late off_vref", ".endc", ".end"]
+    log = run_deck(folder, "transistors_off", "\n".join(lines) + "\n")
+    early, late = read_printed(log, "off_early"), read_printed(log, "off_late")
+    vref = read_printed(log, "off_vref")
+    current = 0.5 * (early + late)
+    print(f"EN low: IDD = {current * 1e9:.4f} nA, VREF = {vref * 1e3:.4f} mV", file=sys.stderr)
+    if vref > OFF_VREF_MAX:
+        raise BenchError(f"VREF is still {vref * 1e3:.3f} mV with EN low")
+    if current <= 0.0:
+        raise BenchError(f"supply current with EN low is {current:.4g} A, not positive")
+    if abs(late - early) > OFF_SETTLED * current:
+        raise BenchError(f"supply current with EN low moves from {early * 1e9:.4f} to "
+                         f"{late * 1e9:.4f} nA in its window, so it has not settled")
+    return current
+
+
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
 
-def fit_model(folder, header, netlist, units):
+def fit_model(folder, header, netlist, top, units):
     parameters = {}
 
     # resistors of the core
@@ -272,6 +310,9 @@ def fit_model(folder, header, netlist, units):
 
     # supply current of the amplifier and start-up at the reference point
     parameters["idd_rest"] = offsets[(TREF, VDD_REF)][1] + balanced[TREF]["idd"]
+
+    # leakage with EN low, at the corner
+    parameters["idd_off"] = run_disabled(folder, header, netlist, top)
 
     # trim ladder at the output current
     currents = {temp: 2 * balanced[temp]["i"] for temp in TEMPS}
@@ -348,7 +389,7 @@ def run_transistors(folder, header, netlist, top):
              f"VSUP SUP 0 {pwl(supply)}", "RSUP SUP VDD 10"]
     for bit in range(5):
         lines += [f"VT{bit} P{bit} 0 {pwl(bits[bit])}", f"RT{bit} P{bit} T{bit} 1k"]
-    lines += ["XDUT VDD 0 VREF T0 T1 T2 T3 T4 indigo_vref", "CL VREF 0 20p",
+    lines += ["REN VDD EN 1k", "XDUT VDD 0 VREF EN T0 T1 T2 T3 T4 indigo_vref", "CL VREF 0 20p",
               ".control", "option noinit", "save v(vref)"]
     names = {}
     for temp in TEMPS:
@@ -423,6 +464,7 @@ FIGURES = (
     ("switch_tc2_uohm", "switch_tc2", 1e6),
     ("switch_line_ohm", "switch_line", 1.0),
     ("idd_rest_ua", "idd_rest", 1e6),
+    ("idd_off_na", "idd_off", 1e9),
 )
 
 
@@ -442,7 +484,7 @@ def main():
     print(f"corner {corner}", file=sys.stderr)
 
     units = core_units((ROOT / "ip" / "vref_core.spice").read_text())
-    parameters, runs = fit_model(folder, header, netlist, units)
+    parameters, runs = fit_model(folder, header, netlist, top, units)
     card = model_card(CARD_NAME, parameters)
     (folder / "indigo_vref_fit.lib").write_text(
         f"* Verilog-A model card at {corner}, written by benches/model.py from block runs\n"

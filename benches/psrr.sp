@@ -19,7 +19,8 @@ RT2   0    T2   1k
 RT1   0    T1   1k
 RT0   0    T0   1k
 
-XDUT  VDD 0 VREF T0 T1 T2 T3 T4 indigo_vref
+REN   VDD  EN   1k
+XDUT  VDD 0 VREF EN T0 T1 T2 T3 T4 indigo_vref
 XCL   VREF 0 cap_cmim w=115u l=115u
 
 * ------------------------------------------------------------------------------
@@ -34,11 +35,11 @@ XCL   VREF 0 cap_cmim w=115u l=115u
 * block reads it generically. nseed counts them. A net that the design loses
 * leaves its probe on a node of its own, which stops every analysis as a
 * singular matrix.
-.csparam nseed = 26
+.csparam nseed = 32
 .param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0
 + seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0
 + seed18=0 seed19=0 seed20=0 seed21=0 seed22=0 seed23=0 seed24=0 seed25=0
-+ seed26=0
++ seed26=0 seed27=0 seed28=0 seed29=0 seed30=0 seed31=0 seed32=0
 ESEED1  SEED1  0 VREF          0 1
 ESEED2  SEED2  0 XDUT.PG       0 1
 ESEED3  SEED3  0 XDUT.A        0 1
@@ -65,6 +66,12 @@ ESEED23 SEED23 0 XDUT.XAMP.NZ  0 1
 ESEED24 SEED24 0 XDUT.XSU.QC   0 1
 ESEED25 SEED25 0 XDUT.XSU.REL  0 1
 ESEED26 SEED26 0 XDUT.XSU.SU   0 1
+ESEED27 SEED27 0 XDUT.XAMP.HOLD 0 1
+ESEED28 SEED28 0 XDUT.XAMP.S6  0 1
+ESEED29 SEED29 0 XDUT.XAMP.BSR 0 1
+ESEED30 SEED30 0 XDUT.XAMP.RD  0 1
+ESEED31 SEED31 0 XDUT.XAMP.RR  0 1
+ESEED32 SEED32 0 XDUT.XAMP.NF  0 1
 .nodeset v(VREF)={seed1} v(XDUT.PG)={seed2} v(XDUT.A)={seed3} v(XDUT.B)={seed4}
 + v(XDUT.TA)={seed5} v(XDUT.TB)={seed6} v(XDUT.HOLDB)={seed7}
 + v(XDUT.XCORE.E)={seed8} v(XDUT.XMIR.SA)={seed9} v(XDUT.XMIR.SB)={seed10}
@@ -74,6 +81,9 @@ ESEED26 SEED26 0 XDUT.XSU.SU   0 1
 + v(XDUT.XAMP.NT)={seed20} v(XDUT.XAMP.ND)={seed21} v(XDUT.XAMP.N1)={seed22}
 + v(XDUT.XAMP.NZ)={seed23} v(XDUT.XSU.QC)={seed24} v(XDUT.XSU.REL)={seed25}
 + v(XDUT.XSU.SU)={seed26}
++ v(XDUT.XAMP.HOLD)={seed27} v(XDUT.XAMP.S6)={seed28}
++ v(XDUT.XAMP.BSR)={seed29}
++ v(XDUT.XAMP.RD)={seed30} v(XDUT.XAMP.RR)={seed31} v(XDUT.XAMP.NF)={seed32}
 
 .control
 * ------------------------------------------------------------------------------

@@ -20,9 +20,10 @@ RT0   0  T0 1k
 * rest of PG. Route loads as in indigo_vref.
 XCORE A    B   TA  TB  0 vref_core
 XMIR  VDD  0   PG  A   B   VREF vref_mirror
-XAMP  VDD  0   TB  TA  PGX HOLDB vref_amp
+XAMP  VDD  0   TB  TA  PGX HOLDB EN vref_amp
 XTRIM VREF 0   VDD T0 T1 T2 T3 T4 vref_trim
-XSU   VDD  0   PG  A   HOLDB vref_startup
+XSU   VDD  0   A   HOLDB vref_startup
+REN   VDD  EN   1k
 XCPG  PG    0 cparasitic c=20f
 XCA   A     0 cparasitic c=10f
 XCB   B     0 cparasitic c=10f
@@ -48,10 +49,11 @@ IP    0   PGX DC 0 AC 0
 * which the control block reads it. nseed counts them. A net that the design
 * loses leaves its probe on a node of its own, which stops every analysis as
 * a singular matrix.
-.csparam nseed = 25
+.csparam nseed = 31
 .param seed1=0 seed2=0 seed3=0 seed4=0 seed5=0 seed6=0 seed7=0 seed8=0 seed9=0
 + seed10=0 seed11=0 seed12=0 seed13=0 seed14=0 seed15=0 seed16=0 seed17=0
 + seed18=0 seed19=0 seed20=0 seed21=0 seed22=0 seed23=0 seed24=0 seed25=0
++ seed26=0 seed27=0 seed28=0 seed29=0 seed30=0 seed31=0
 ESEED1  SEED1  0 VREF     0 1
 ESEED2  SEED2  0 PG       0 1
 ESEED3  SEED3  0 A        0 1
@@ -77,6 +79,12 @@ ESEED22 SEED22 0 XAMP.N1  0 1
 ESEED23 SEED23 0 XAMP.NZ  0 1
 ESEED24 SEED24 0 XSU.QC   0 1
 ESEED25 SEED25 0 XSU.REL  0 1
+ESEED26 SEED26 0 XAMP.HOLD     0 1
+ESEED27 SEED27 0 XAMP.S6       0 1
+ESEED28 SEED28 0 XAMP.BSR      0 1
+ESEED29 SEED29 0 XAMP.RD       0 1
+ESEED30 SEED30 0 XAMP.RR       0 1
+ESEED31 SEED31 0 XAMP.NF       0 1
 .nodeset v(VREF)={seed1} v(PG)={seed2} v(A)={seed3} v(B)={seed4} v(TA)={seed5}
 + v(TB)={seed6} v(HOLDB)={seed7} v(XCORE.E)={seed8} v(XMIR.SA)={seed9}
 + v(XMIR.SB)={seed10} v(XMIR.SO)={seed11} v(XMIR.NO)={seed12}
@@ -85,6 +93,9 @@ ESEED25 SEED25 0 XSU.REL  0 1
 + v(XAMP.BS)={seed19} v(XAMP.NT)={seed20} v(XAMP.ND)={seed21}
 + v(XAMP.N1)={seed22} v(XAMP.NZ)={seed23} v(XSU.QC)={seed24}
 + v(XSU.REL)={seed25}
++ v(XAMP.HOLD)={seed26} v(XAMP.S6)={seed27}
++ v(XAMP.BSR)={seed28}
++ v(XAMP.RD)={seed29} v(XAMP.RR)={seed30} v(XAMP.NF)={seed31}
 
 .control
 * ------------------------------------------------------------------------------

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 from indigo_vref.bench import signoff_files  # noqa: E402
-from indigo_vref.startup import figures, held_needed  # noqa: E402
+from indigo_vref.startup import (HELD_RUNS, RAMP_RUNS, figures, held_needed,  # noqa: E402
+                                 read_settling)
 from indigo_vref.trim import TrimError, check_log  # noqa: E402
 
 # The supply ramps run in a deck of their own, so that nothing forces the
@@ -46,12 +47,14 @@ def main():
 
     ramp_log = run(RAMP_DECK, folder, header, netlist, top)
     held_log = None
+    runs = RAMP_RUNS
     if held_needed(ramp_log):
         held_log = run(HELD_DECK, folder, header, netlist, top)
+        runs += HELD_RUNS
     else:
         print("a supply ramp ended outside the start-up window, so the held runs "
               "were not run", file=sys.stderr)
-    result = figures(ramp_log, held_log)
+    result = figures(ramp_log, held_log, read_settling(folder, runs))
     print(f"worst end value from run {result.pop('worst_run')}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -15,7 +15,8 @@ RT2   0  T2 1k
 RT1   0  T1 1k
 RT0   0  T0 1k
 
-XDUT  VDD 0 VREF T0 T1 T2 T3 T4 indigo_vref
+REN   VDD  EN   1k
+XDUT  VDD 0 VREF EN T0 T1 T2 T3 T4 indigo_vref
 XCL   VREF 0 cap_cmim w=115u l=115u
 
 .control
@@ -56,6 +57,7 @@ end
 alterparam tramp = 1m
 reset
 tran 1u 1.3m uic
+wrdata startup_ramp1m.txt v(VREF) v(VDD)
 meas tran m_end1m AVG v(VREF) FROM=1.29m TO=1.3m
 let ramp1m_end = m_end1m
 print ramp1m_end

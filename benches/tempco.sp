@@ -17,7 +17,8 @@ RT2   0  T2 1k
 RT1   0  T1 1k
 RT0   0  T0 1k
 
-XDUT  VDD 0 VREF T0 T1 T2 T3 T4 indigo_vref
+REN   VDD  EN   1k
+XDUT  VDD 0 VREF EN T0 T1 T2 T3 T4 indigo_vref
 CL    VREF 0 20p
 
 * Each temperature starts from zero with its own supply ramp, as a power-up

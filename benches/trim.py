@@ -57,7 +57,8 @@ RT2   P2  T2 1k
 RT3   P3  T3 1k
 RT4   P4  T4 1k
 
-XDUT  VDD 0  VREF T0 T1 T2 T3 T4 indigo_vref
+REN   VDD EN 1k
+XDUT  VDD 0  VREF EN T0 T1 T2 T3 T4 indigo_vref
 CL    VREF 0 20p
 
 .end

@@ -2,7 +2,7 @@
 * indigo_vref.spice    Top cell of the 0.500 V reference
 * ==============================================================================
 
-.subckt indigo_vref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt indigo_vref VDD VSS VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -10,9 +10,9 @@
 
 XCORE A    B   TA  TB  VSS vref_core
 XMIR  VDD  VSS PG  A   B   VREF vref_mirror
-XAMP  VDD  VSS TB  TA  PG  HOLDB vref_amp
+XAMP  VDD  VSS TB  TA  PG  HOLDB EN vref_amp
 XTRIM VREF VSS VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vref_trim
-XSU   VDD  VSS PG  A   HOLDB vref_startup
+XSU   VDD  VSS A   HOLDB vref_startup
 
 * ------------------------------------------------------------------------------
 * Route loads between blocks

@@ -2,7 +2,7 @@
 * vref_startup.spice    Current-injection start-up with Vbe-tracking sense
 * ==============================================================================
 
-.subckt vref_startup VDD VSS PG SENSE HOLDB
+.subckt vref_startup VDD VSS SENSE HOLDB
 
 * ------------------------------------------------------------------------------
 * Sense
@@ -44,9 +44,5 @@ XMIN  SU   REL VSS VSS sg13_lv_nmos w=0.5u l=2u
 * which would leave the hold device in vref_amp leaking into N1.
 XMHP  HOLDB SU VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMHN  HOLDB SU VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* injection into PG, a few uA with SU at VDD. 0.5/10 um cannot pull the
-* mirror into a latched state.
-XMI   PG   SU  VSS VSS sg13_lv_nmos w=0.5u l=10u
 
 .ends vref_startup

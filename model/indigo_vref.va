@@ -5,10 +5,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module indigo_vref(VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
+module indigo_vref(VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4);
 
-inout VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
-electrical VDD, VSS, VREF, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
+inout VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
+electrical VDD, VSS, VREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4;
 
 // ------------------------------------------------------------------------------
 // Parameters, fitted at one corner by benches/model.py
@@ -63,7 +63,10 @@ parameter real switch_line    = 0.0;                      // Ohm/V
 // supply current besides the core legs
 parameter real idd_rest       = 10.0e-6;                  // A
 
-real t, dt, ut, dvdd;
+// supply current with EN low
+parameter real idd_off        = 1.0e-9;                   // A
+
+real t, dt, ut, dvdd, enabled;
 real vbe1, dvbe, rscale, vos, icore;
 real ratio, slope, iout;
 real b0, b1, b2, b3, b4, switches_on, r3;
@@ -75,6 +78,9 @@ analog begin
   dt   = t - (tref + `P_CELSIUS0);
   ut   = `P_K * t / `P_Q;
   dvdd = V(VDD, VSS) - vdd_ref;
+
+  // enable, CMOS level
+  enabled = V(EN, VSS) > 0.5 * V(VDD, VSS) ? 1.0 : 0.0;
 
   // core current, Vbe1/R1 + dVbe/R0
   vbe1   = vgap - (vgap - vbe) * t / (tref + `P_CELSIUS0)
@@ -103,9 +109,9 @@ analog begin
        + switches_on * (switch_tc1 * dt + switch_tc2 * dt * dt + switch_line * dvdd);
 
   // branches
-  I(VDD, VREF) <+ iout;
+  I(VDD, VREF) <+ enabled * iout;
   I(VREF, VSS) <+ V(VREF, VSS) / r3;
-  I(VDD, VSS)  <+ 2.0 * icore + idd_rest;
+  I(VDD, VSS)  <+ enabled * (2.0 * icore + idd_rest) + (1.0 - enabled) * idd_off;
 
 end
 

@@ -14,7 +14,7 @@ from indigo_vref.model import (TEMPS, TREF, ModelError, core_point, core_units, 
                                model_deck, output_ratio, production_card, read_model_card,
                                read_printed, read_table, thermal_voltage, worst_difference)
 
-from support import ROOT, case
+from support import ROOT, case, load_module
 
 # ------------------------------------------------------------------------------
 # Synthetic core
@@ -320,6 +320,7 @@ CARD = {
     "r3_code0": 64e3, "step0": 250.0, "step1": 500.0, "step2": 1000.0, "step3": 2000.0,
     "step4": 4000.0, "r3_tc1": 0.0, "r3_tc2": 0.0,
     "switch_tc1": 0.0, "switch_tc2": 0.0, "switch_line": 0.0, "idd_rest": 10e-6,
+    "idd_off": 7e-9,
 }
 
 
@@ -331,37 +332,70 @@ def test_model_card_round_trip():
         read_model_card(card)
     with pytest.raises(ModelError):
         model_card("fit", {key: value for key, value in CARD.items() if key != "offset"})
+    with pytest.raises(ModelError):
+        model_card("fit", {key: value for key, value in CARD.items() if key != "idd_off"})
+
+
+@pytest.mark.parametrize("name", ["model_card_no_idd_off.lib", "model_card_garbled.lib",
+                                  "model_card_split.lib", "model_card_repeated.lib"])
+def test_model_card_reader_refuses_a_bad_card(name):
+    with pytest.raises(ModelError):
+        read_model_card(case(name))
+    with pytest.raises(ModelError):
+        production_card(case(name))
+
+
+def core_current(card, temp, offset=0.0):
+    """Leg current of the model's own equation with no drift terms."""
+    ut = thermal_voltage(temp)
+    ratio = (temp + 273.15) / (TREF + 273.15)
+    vbe = card["vgap"] - (card["vgap"] - card["vbe"]) * ratio - card["xti"] * ut * math.log(ratio)
+    return vbe / card["r1"] + (card["ndvbe"] * ut * math.log(8.0)
+                               + card["offset_gain"] * offset / card["tap"]) / card["r0"]
+
+
+def expected_r3(card, code):
+    return ladder_resistance(code, card["r3_code0"], [card[f"step{bit}"] for bit in range(5)])
 
 
 def expected_vref(card, temp, code, offset=0.0):
     """The model's own equation at VDD = 1.2 V with no VDS or drift terms."""
-    ut = thermal_voltage(temp)
-    ratio = (temp + 273.15) / (TREF + 273.15)
-    vbe = card["vgap"] - (card["vgap"] - card["vbe"]) * ratio - card["xti"] * ut * math.log(ratio)
-    current = vbe / card["r1"] + (card["ndvbe"] * ut * math.log(8.0)
-                                  + card["offset_gain"] * offset / card["tap"]) / card["r0"]
-    r3 = ladder_resistance(code, card["r3_code0"],
-                           [card[f"step{bit}"] for bit in range(5)])
-    return card["mirror"] * current * r3
+    return card["mirror"] * core_current(card, temp, offset) * expected_r3(card, code)
 
 
-def simulate(tmp_path, card, temp, code, load=None):
+def expected_supply(card, temp):
+    """Supply current with EN high: both legs, the output leg and the rest."""
+    return (2.0 + card["mirror"]) * core_current(card, temp) + card["idd_rest"]
+
+
+def run_model(tmp_path, card, code, enable, circuit, analysis):
+    """ngspice output of the compiled model at 1.2 V with EN driven by its own source."""
     osdi = tmp_path / "indigo_vref.osdi"
     if not osdi.exists():
         subprocess.run(["openvaf", str(ROOT / "model" / "indigo_vref.va"), "-o", str(osdi)],
                        check=True, capture_output=True)
-    bits = "\n".join(f"VT{bit} T{bit} 0 {1.2 if (code >> bit) & 1 else 0}" for bit in range(5))
+    bits = [f"VT{bit} T{bit} 0 {1.2 if (code >> bit) & 1 else 0}" for bit in range(5)]
     deck = "\n".join([
-        "* model alone", model_card("card", card).strip(), "VDD VDD 0 1.2", bits,
-        "NDUT VDD 0 VREF T0 T1 T2 T3 T4 card",
-        f"RLOAD VREF 0 {load}" if load else "",
-        ".control", f"pre_osdi {osdi}", f"option temp={temp}", "op", "print v(vref)",
-        ".endc", ".end", ""])
+        "* model alone", model_card("card", card).strip(), "VDD VDD 0 1.2", *bits,
+        f"VEN EN 0 {enable}", "NDUT VDD 0 VREF EN T0 T1 T2 T3 T4 card", *circuit,
+        ".control", f"pre_osdi {osdi}", *analysis, ".endc", ".end", ""])
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    return read_printed(result.stdout, "v(vref)")
+    return result.stdout
+
+
+def operating_point(tmp_path, card, temp, code, load=None, enable=1.2):
+    """VREF and the supply current of the model alone."""
+    output = run_model(tmp_path, card, code, enable, [f"RLOAD VREF 0 {load}"] if load else [],
+                       [f"option temp={temp}", "op", "print v(vref)", "let idd = -i(vdd)",
+                        "print idd"])
+    return read_printed(output, "v(vref)"), read_printed(output, "idd")
+
+
+def simulate(tmp_path, card, temp, code, load=None):
+    return operating_point(tmp_path, card, temp, code, load)[0]
 
 
 def test_tools_are_installed():
@@ -385,6 +419,67 @@ def test_compiled_model_offset_and_load(tmp_path):
     r3 = ladder_resistance(16, CARD["r3_code0"], [CARD[f"step{bit}"] for bit in range(5)])
     loaded = simulate(tmp_path, CARD, 27.0, 16, load=1e6)
     assert loaded == pytest.approx(open_circuit * 1e6 / (1e6 + r3), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Enable
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("temp", [27.0, 125.0])
+def test_enabled_model_draws_its_legs_and_the_rest(tmp_path, temp):
+    vref, supply = operating_point(tmp_path, CARD, temp, 16)
+    assert vref == pytest.approx(expected_vref(CARD, temp, 16), rel=1e-6)
+    assert supply == pytest.approx(expected_supply(CARD, temp), rel=1e-6)
+
+
+def test_idd_off_leaves_the_enabled_model_alone(tmp_path):
+    # Six orders of magnitude apart, so any share of idd_off would show.
+    base = operating_point(tmp_path, CARD, 27.0, 16)
+    other = operating_point(tmp_path, dict(CARD, idd_off=1e-3), 27.0, 16)
+    assert other == pytest.approx(base, rel=1e-9)
+
+
+@pytest.mark.parametrize("temp, code", [(27.0, 16), (125.0, 31)])
+def test_disabled_model_draws_idd_off_alone(tmp_path, temp, code):
+    vref, supply = operating_point(tmp_path, CARD, temp, code, enable=0.0)
+    assert abs(vref) < 1e-9
+    assert supply == pytest.approx(CARD["idd_off"], rel=1e-6)
+
+
+def test_disabled_model_holds_no_load_up(tmp_path):
+    # A 1 MOhm load to VDD then meets R3 alone.
+    output = run_model(tmp_path, CARD, 16, 0.0, ["RUP VDD VREF 1Meg"],
+                       ["op", "print v(vref)"])
+    r3 = expected_r3(CARD, 16)
+    assert read_printed(output, "v(vref)") == pytest.approx(1.2 * r3 / (r3 + 1e6), rel=1e-6)
+
+
+@pytest.mark.parametrize("enable, on", [(0.65, True), (0.55, False)])
+def test_enable_reads_half_the_supply(tmp_path, enable, on):
+    vref, supply = operating_point(tmp_path, CARD, 27.0, 16, enable=enable)
+    if on:
+        assert vref == pytest.approx(expected_vref(CARD, 27.0, 16), rel=1e-6)
+        assert supply == pytest.approx(expected_supply(CARD, 27.0), rel=1e-6)
+    else:
+        assert abs(vref) < 1e-9
+        assert supply == pytest.approx(CARD["idd_off"], rel=1e-6)
+
+
+def test_vref_falls_through_r3_once_disabled(tmp_path):
+    # EN falls at 1 us and crosses half the supply 0.5 ns later.
+    load = 20e-12
+    tau = expected_r3(CARD, 16) * load
+    edge = 1.0005e-6
+    output = run_model(
+        tmp_path, CARD, 16, "PWL(0 1.2 1u 1.2 1.001u 0)", [f"CL VREF 0 {load:g}"],
+        ["tran 5n 6u", "meas tran before FIND v(vref) AT=0.9u",
+         f"meas tran one FIND v(vref) AT={edge + tau:.6g}",
+         f"meas tran three FIND v(vref) AT={edge + 3 * tau:.6g}",
+         "let start = before", "let ratio_one = one / before", "let ratio_three = three / before",
+         "print start ratio_one ratio_three"])
+    assert read_printed(output, "start") == pytest.approx(expected_vref(CARD, 27.0, 16), rel=1e-6)
+    assert read_printed(output, "ratio_one") == pytest.approx(math.exp(-1.0), rel=0.01)
+    assert read_printed(output, "ratio_three") == pytest.approx(math.exp(-3.0), rel=0.02)
 
 
 # ------------------------------------------------------------------------------
@@ -412,6 +507,8 @@ def test_sweep_must_cover_its_range(tmp_path):
 def test_model_deck_names_each_point_once():
     text, names = model_deck(model_card("fit", CARD), "fit", [(27.0, 1.2, 16), (-40.0, 1.08, 0)])
     assert names == {(27.0, 1.2, 16): "vm_p27_120_16", (-40.0, 1.08, 0): "vm_m40_108_0"}
+    assert "NDUT VDD 0 VREF EN T0 T1 T2 T3 T4 fit" in text.splitlines()
+    assert "REN VDD EN 1k" in text.splitlines()
     assert "alter @vt4[dc] = 1.2" in text
     assert "alter @vt0[dc] = 0" in text
     with pytest.raises(ModelError):
@@ -429,6 +526,60 @@ def test_production_card_renames_and_keeps_values():
 def test_committed_card_is_complete():
     parameters = read_model_card((ROOT / "model" / "indigo_vref_typ.lib").read_text())
     assert 0.5 < parameters["vbe"] < 0.8
+    assert 0.0 < parameters["idd_off"] < 1e-6
+
+
+# ------------------------------------------------------------------------------
+# Supply current with EN low, from the bench's own deck
+# ------------------------------------------------------------------------------
+
+bench = load_module("model_bench", "benches/model.py")
+
+HEADER = ".param vdd=1.2\n.temp 27\n"
+
+
+def disabled_run(tmp_path, body):
+    """run_disabled of the model bench on a stand-in top cell of the given lines."""
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    (tmp_path / "top.spice").write_text(
+        ".subckt indigo_vref VDD VSS VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4\n"
+        + "\n".join(body) + "\n.ends indigo_vref\n")
+    return bench.run_disabled(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                              tmp_path / "top.spice")
+
+
+def test_disabled_run_returns_the_idle_current(tmp_path):
+    # 24 MOhm across the supply draws 50 nA.
+    current = disabled_run(tmp_path, ["RIDLE VDD VSS 24Meg", "RLADDER VREF VSS 68k"])
+    assert current == pytest.approx(50e-9, rel=1e-4)
+    deck = (tmp_path / "transistors_off.sp").read_text().splitlines()
+    assert "REN 0 EN 1k" in deck
+    assert "XDUT VDD 0 VREF EN T0 T1 T2 T3 T4 indigo_vref" in deck
+
+
+def test_disabled_run_recovers_idd_off_of_the_model(tmp_path):
+    osdi = tmp_path / "indigo_vref.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "indigo_vref.va"), "-o", str(osdi)],
+                   check=True, capture_output=True)
+    (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
+    current = disabled_run(tmp_path, [
+        model_card("card", CARD).strip(),
+        "NMODEL VDD VSS VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 card"])
+    assert current == pytest.approx(CARD["idd_off"], rel=1e-4)
+
+
+@pytest.mark.parametrize("body", [
+    # VREF held up
+    ["RIDLE VDD VSS 24Meg", "RUP VDD VREF 68k", "RLADDER VREF VSS 68k"],
+    # current fed back into the supply
+    ["IBACK VSS VDD 50n", "RLADDER VREF VSS 68k"],
+    # still charging through 1 MOhm into 20 pF, 20 us
+    ["RCHARGE VDD C 1Meg", "CCHARGE C VSS 20p", "RIDLE VDD VSS 24Meg", "RLADDER VREF VSS 68k"],
+])
+def test_disabled_run_refuses_a_macro_that_is_not_off(tmp_path, body):
+    with pytest.raises(bench.BenchError):
+        disabled_run(tmp_path, body)
 
 
 # ------------------------------------------------------------------------------

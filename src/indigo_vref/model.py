@@ -299,7 +299,7 @@ PARAMETER_ORDER = (
     "offset", "offset_tc1", "offset_tc2", "offset_line", "tap", "offset_gain",
     "mirror", "mirror_tc1", "mirror_tc2", "line", "vds_slope", "vds_slope_tc", "vds_slope_tc2", "vds_slope_line",
     "r3_code0", "step0", "step1", "step2", "step3", "step4", "r3_tc1", "r3_tc2",
-    "switch_tc1", "switch_tc2", "switch_line", "idd_rest",
+    "switch_tc1", "switch_tc2", "switch_line", "idd_rest", "idd_off",
 )
 
 
@@ -321,13 +321,19 @@ def read_model_card(text):
     """Parameters of a model card written by model_card."""
     parameters = {}
     for line in text.splitlines():
+        if not line.startswith("+"):
+            continue
         match = re.fullmatch(r"\+\s*(\w+)\s*=\s*(\S+)\s*", line)
         if not match:
-            continue
+            raise ModelError(f"card line is garbled: {line.strip()!r}")
         key, field = match.groups()
         if not re.fullmatch(NUMBER, field):
             raise ModelError(f"parameter {key} is garbled: {field!r}")
+        if key in parameters:
+            raise ModelError(f"parameter {key} is given twice")
         parameters[key] = float(field)
+        if not math.isfinite(parameters[key]):
+            raise ModelError(f"parameter {key} is not finite")
     missing = [key for key in PARAMETER_ORDER if key not in parameters]
     if missing:
         raise ModelError(f"model card lacks {', '.join(missing)}")
@@ -351,9 +357,9 @@ def model_deck(card, card_name, points, header=None):
     lines = ["* model: Verilog-A model at given points"]
     if header:
         lines.append(f".include {header}")
-    lines += [card.strip(), "VDD VDD 0 1.2"]
+    lines += [card.strip(), "VDD VDD 0 1.2", "REN VDD EN 1k"]
     lines += [f"VT{bit} T{bit} 0 0" for bit in range(5)]
-    lines += [f"NDUT VDD 0 VREF T0 T1 T2 T3 T4 {card_name}", ".control", "option noinit"]
+    lines += [f"NDUT VDD 0 VREF EN T0 T1 T2 T3 T4 {card_name}", ".control", "option noinit"]
     names = {}
     for temp, vdd, code in points:
         name = point_name("vm", temp, vdd, code)
