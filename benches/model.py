@@ -99,7 +99,7 @@ def run_core(folder, header, netlist):
              "VLEG  AS  A  0",
              "FLEG  0   B  VLEG 1",
              "XCORE A B TA TB 0 vref_core",
-             "XSU   VDD 0 A HOLDB vref_startup",
+             "XSU   VDD 0 A TA HOLDB VDD vref_startup",
              ".control", "option noinit", "option noopiter", "set wr_singlescale", "set wr_vecnames"]
     for temp in TEMPS:
         lines += [f"option temp={temp:g}", f"dc ILEG {start:g} {stop:g} {step:g}",

@@ -22,7 +22,7 @@ XCORE A    B   TA  TB  0 vref_core
 XMIR  VDD  0   PG  A   B   VREF vref_mirror
 XAMP  VDD  0   TB  TA  PGX HOLDB EN vref_amp
 XTRIM VREF 0   VDD T0 T1 T2 T3 T4 vref_trim
-XSU   VDD  0   A   HOLDB vref_startup
+XSU   VDD  0   A   TA  HOLDB EN vref_startup
 REN   VDD  EN   1k
 XCPG  PG    0 cparasitic c=20f
 XCA   A     0 cparasitic c=10f
@@ -31,6 +31,7 @@ XCTA  TA    0 cparasitic c=10f
 XCTB  TB    0 cparasitic c=10f
 XCREF VREF  0 cparasitic c=20f
 XCHB  HOLDB 0 cparasitic c=5f
+XCEN  EN    0 cparasitic c=10f
 CL    VREF  0 20p
 
 * probe: voltage injection from PGX to PG, current injection into PGX

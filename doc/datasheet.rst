@@ -31,8 +31,8 @@ The block diagram is shown below.
             ▲     │A        │B         └─ 2.6k ─ VREF ── vref_trim (R3, TRIM4..0)
             │   9Q ∥ R1A  R0+72Q ∥ R1B                       vref_core
             │     │TA       │TB
-            ├── vref_amp (INP = TB, INN = TA, self-biased, HOLDB)
-            └── vref_startup (npn sense on A, injection into PG, HOLDB)
+            ├── vref_amp (INP = TB, INN = TA, self-biased, HOLDB, EN)
+            └── vref_startup (npn sense on A, HOLDB)
 
 Each mirror unit has 30 kOhm of rppd in its source, which cuts its flicker
 noise and threshold mismatch by about 3. The amplifier is biased by a
@@ -49,6 +49,7 @@ Pin       Direction  Function
 VDD       supply     1.08 to 1.32 V
 VSS       supply     ground
 VREF      output     0.500 V after trim, 20 pF cap_cmim to VSS
+EN        input      enable, CMOS level, high for on
 TRIM0..4  input      static trim code, CMOS levels, TRIM4 the MSB
 ========  =========  ====================================================
 
@@ -57,7 +58,7 @@ figure of this datasheet assumes.
 
 ::
 
-    XREF VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 indigo_vref
+    XREF VDD VSS VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 indigo_vref
     XCL  VREF VSS cap_cmim w=115u l=115u
 
 3. Electrical characteristics
@@ -252,15 +253,33 @@ with it in place.
 ------------
 
 The supply may ramp from zero with every node at zero. The amplifier's bias
-loop starts first, by its own injection into its bias node, and does not
-need the core. While the core is off, the start-up holds HOLDB low, the
-amplifier's second stage is off, and its sink pulls PG low. Node A then
-rises, the sense device releases HOLDB and the loop takes over. VREF
-overshoots during the ramp (section 3), so a circuit that samples VREF must
-wait the start-up time. The trim pins are read continuously and may be
-written after the supply is up.
+loop starts first, by its own injection into both sides of the loop, and
+does not need the core. While the core is off, the start-up holds HOLDB low.
+The amplifier's second stage is then parked with its source switch open and
+N1 tied to ND, and the sink's current flows through a replica of one mirror
+unit switched onto PG, so PG sits near its running level and the core
+starts near its final current. Node A rises, the sense device releases
+HOLDB, the replica lets go and the second stage takes over at its balanced
+current. VREF rises to its final value without overshoot on a 10 us ramp.
+The trim pins are read continuously and may be written after the supply is
+up.
 
-6.4 Supply rejection between 50 kHz and 1 MHz
+6.4 Enable and restart
+----------------------
+
+EN low turns the macro off. The amplifier's NMOS lose their common source
+switch and their bias node is grounded, PG is pulled to VDD, the mirror and
+the core carry no current, and VREF falls through R3 and the output
+capacitor. Only leakage flows from VDD, and no gate is left floating. The
+trim pins may sit at either level while EN is low. When EN rises with the
+supply up, the start-up sequence of section 6.3 runs again from a
+discharged state. A short EN pulse and a supply dip return through the same
+sequence. After a dip to 0.8 V, below the operating range, for longer than
+a few microseconds at the cold corners, the loop runs out of headroom and
+VREF overshoots when the supply returns (section 3), so a circuit that
+samples VREF must wait the restart time after a brown-out.
+
+6.5 Supply rejection between 50 kHz and 1 MHz
 ---------------------------------------------
 
 Between the loop's bandwidth and the frequency where the output capacitor
@@ -315,13 +334,16 @@ equation. Its ports are those of the macro. It contains:
 * R3 as the ladder's code-0 value plus its five measured steps, with rppd
   drift and the switches' drift;
 * a current source into R3 at VREF, so that a load moves VREF as it moves the
-  macro, and the supply current.
+  macro, and the supply current;
+* the enable state: with EN below half the supply the output current is
+  zero, so VREF relaxes through R3, and the supply current is idd_off.
 
 The model bench fits every parameter at a corner from DC runs of the blocks:
 one core resistor unit over temperature, the core with equal currents forced
 into A and B, the mirror with its drains held, the amplifier open loop with
 its input swept about the taps until its output meets the mirror's PG, and
-the ladder at the output current. It then runs the whole macro on
+the ladder at the output current. It takes idd_off from a 40 us transient of
+the whole macro with EN low. It then runs the whole macro on
 transistors and the model at eight temperatures from -40 to 125 C, codes 0,
 8, 16, 24 and 31 and 1.08, 1.2 and 1.32 V, and prints the worst difference
 and every parameter.

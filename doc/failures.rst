@@ -640,3 +640,119 @@ array, the core resistors and the mirror, each a PTAT or a drifting
 current ratio, so no single block's area brings the 200-sample tail under
 0.75 %. The best figures, 1.024 % and 1.165 %, are listed in
 signoff/pending.
+
+42. Kick of one bias unit left the core held
+============================================
+
+The first hold for the enable mode tied N1 to ND, so the second stage ran
+at its balanced current, and pulled one bias unit (32/2 um) from PG into a
+diode replica of one mirror unit. On the 10 us ramp at slow_1p08V_m40C
+(nominal sample, extracted core and mirror, the ramp deck run outside the
+sign-off) the replica carried only the kick plus the mismatch between the
+second stage (2.86 uA) and the sink (3.34 uA), 1.40 uA. The mirror then ran
+at about a third of its current, the sense device never tripped, and VREF
+stayed at 0.23 V with HOLDB low.
+
+Fix: the second stage is parked by an open source switch (XS6) while N1 is
+tied to ND, so the sink's whole current flows through the replica, and the
+core starts near its running current. No other kick is left.
+
+43. Hold released twice at the cold corners
+===========================================
+
+With the second stage parked, N1 was tied to ND by a 4/0.13 um PMOS. On the
+same ramp at slow_1p08V_m40C N1 sat at 0.33 V against ND at 0.42 V when the
+hold released, because the switch conducts in weak inversion with its gate
+at ground. The second stage then sourced more than the sink, PG rose, node
+A fell and HOLDB toggled five times before it stayed high. A transmission
+gate fixed it (one release at every corner), but its NMOS stalled the
+model bench's open-loop amplifier sweeps ("Dynamic gmin stepping failed",
+then source stepping), which the bench refuses.
+
+Fix: one PMOS of 40/0.13 um, gated by HOLDB itself. A switch gated by a
+signal of the amplifier's own logic (HOLD through a second inverter)
+stalled the same sweeps, because gmin stepping starts that logic near
+ground, with N1 tied to ND.
+
+44. Disabled current of 5.1 uA at the fast corner
+=================================================
+
+The first enable mode grounded NB and pulled PB, BS and PG to VDD. The
+supply current with EN low was 5.1 uA at fast_1p32V_125C and 149 nA at
+typ_1p20V_27C (DC operating point with EN at 0 V). The long NMOS on NB leak
+about 0.22 uA a square at VGS = 0 at ff and 125 C, where their threshold is
+28 mV (vth_tl of the vref bench), and the sink alone drew 3.6 uA from the PG
+pull-up.
+
+Fix: one 4/0.13 um switch at NF, the common source of the tail, the sink
+and the degenerated bias units, opens with EN. NF then floats up by about
+0.2 V and turns those devices off with negative VGS. XMB stays on ground,
+since a diode from NF to a grounded NB leaked 0.57 uA around the switch.
+Grounded by XMB through NF instead, NB floated up to VDD with NF, and after
+EN rose the sink pulled PG down before the bias loop ran (bias_lead -0.03
+us at fast_1p32V_125C), so NB is grounded by XDNB as well.
+
+45. Floating replica node in the running state
+==============================================
+
+Released, the replica diode of the PG precharge carries no current. Left
+floating, its nodes crept by leakage: the psrr bench's Newton point at
+slow_1p08V_m40C moved them by 72 mV from the transient's state and printed
+no figure, and the model bench's open-loop amplifier sweeps needed source
+stepping. A source switch with a pull-down on the replica, and a 1 MOhm
+rhigh tie, both left the stability bench's 1 ms transient at typ_1p20V_27C
+running for more than five minutes.
+
+Fix: XSRU ties the replica's gate and drain RD to VDD while HOLD is low,
+and the psrr and stability benches seed RD, RR and NF with the other nets.
+
+46. Hold toggling below the operating supply
+============================================
+
+On the 1 ms ramp the hold released while the supply was far below its
+range, at 0.48 V at fs_1p08V_125C, where node A's Vbe at 125 C already gives
+the sense device its current. Released, the second stage outran the sink,
+which the replica's precharge had left in triode, so the core lost its
+current and the hold was asserted again. HOLDB toggled 16 times between
+0.475 and 0.497 V, and ngspice stopped with a time step too small on an
+npn13G2 of the core (startup bench, nominal sample). A 2:1 hysteresis on
+REL moved the failure to 0.81 V at slow_1p08V_m40C. A supply check that
+pulled REL down hard, or a NOR on HOLDB, failed the same way at the
+release, and a slow pull-down on REL left REL at the inverter's threshold,
+where SU toggled 144 times at fs_1p08V_125C.
+
+Fix: a supply check in vref_startup. A long PMOS from VDD, gated by tap A,
+against 1.8 MOhm of rhigh gives UV, which enters SU's gate beside REL, so
+the core is released only once VDD lies about one PMOS threshold above tap
+A (0.96 V at slow_1p08V_m40C, 0.67 V at fast_1p32V_125C, 0.78 V at
+fs_1p08V_125C), where the loop has its headroom. HOLDB and the amplifier's
+HOLD are driven by 0.5/2 um inverters, which slow the edges into the hold
+switches. The 1 ms ramp then runs at the five corners with the maximum
+step of 1 and of 0.5 us (ramp deck outside the sign-off, nominal sample).
+The same check holds the core during a dip to 0.8 V at the cold corners,
+which removed the overshoot after it (note 47).
+
+47. Start-up overshoot of 54 %
+==============================
+
+The hold sequence of the specified design pulled PG to ground while HOLDB
+was low, so the mirror charged the 20 pF at full current, and after the
+release the 1 uA tail slewed N1 and PG for several microseconds. VREF
+peaked at 0.774 V (54 %) at slow_1p08V_m40C on the 10 us ramp (startup
+bench at 5b3b006, nominal sample). Attempts at the mechanism:
+
+1. A kick of one bias unit into a replica of a mirror unit, N1 tied to ND:
+   the core stayed held at slow_1p08V_m40C (note 42).
+2. The sink's whole current through the replica, the second stage parked
+   by its source switch: 0 to 0.4 % on the 10 us ramp at the five corners,
+   but 49 % after a 20 us dip to 0.8 V at slow_1p08V_m40C, 29 % on the
+   1 ms ramp, and the hold toggled below the operating supply (note 46).
+3. The same with the supply check of note 46: at most 12.4 % on the 10 us
+   ramp (fs_1p08V_125C, where the replica carries the sink's 1.4 times
+   larger current while the release waits for 0.78 V), and under 20 %
+   after every restart case (scratch runs of the ramp and enable decks,
+   nominal sample).
+
+Fix: attempt 3. The overshoot of every start-up and restart case is
+printed and held to its goal of 20 % (restart_overshoot and
+startup_overshoot).

@@ -12,7 +12,7 @@ XCORE A    B   TA  TB  VSS vref_core
 XMIR  VDD  VSS PG  A   B   VREF vref_mirror
 XAMP  VDD  VSS TB  TA  PG  HOLDB EN vref_amp
 XTRIM VREF VSS VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vref_trim
-XSU   VDD  VSS A   HOLDB vref_startup
+XSU   VDD  VSS A   TA  HOLDB EN vref_startup
 
 * ------------------------------------------------------------------------------
 * Route loads between blocks
@@ -25,5 +25,6 @@ XCTA  TA    VSS cparasitic c=10f
 XCTB  TB    VSS cparasitic c=10f
 XCREF VREF  VSS cparasitic c=20f
 XCHB  HOLDB VSS cparasitic c=5f
+XCEN  EN    VSS cparasitic c=10f
 
 .ends indigo_vref

@@ -1,8 +1,8 @@
 * ==============================================================================
-* vref_startup.spice    Current-injection start-up with Vbe-tracking sense
+* vref_startup.spice    Hold release with Vbe-tracking sense and supply check
 * ==============================================================================
 
-.subckt vref_startup VDD VSS SENSE HOLDB
+.subckt vref_startup VDD VSS SENSE TAP HOLDB EN
 
 * ------------------------------------------------------------------------------
 * Sense
@@ -32,17 +32,34 @@ XMPO2 REL  QC  VDD VDD sg13_lv_pmos w=8u l=4u
 XRD   REL  VSS VSS rhigh w=0.5u l=340u
 
 * ------------------------------------------------------------------------------
-* Release and injection
+* Release
 * ------------------------------------------------------------------------------
 
-* SU, high while the core is off. Long L limits the crossing current while
-* REL moves slowly.
+* SU, high while the core is off or the supply is too low. Long L limits the
+* crossing current while REL moves slowly.
 XMIP  SU   REL VDD VDD sg13_lv_pmos w=0.5u l=2u
-XMIN  SU   REL VSS VSS sg13_lv_nmos w=0.5u l=2u
+XMUP  SU   UV  VDD VDD sg13_lv_pmos w=0.5u l=2u
+XMIN  SU   REL SN  VSS sg13_lv_nmos w=0.5u l=2u
+XMUN  SN   UV  VSS VSS sg13_lv_nmos w=0.5u l=2u
 
 * HOLDB, rail to rail. REL rests 50 to 60 mV below VDD at the fast corner,
-* which would leave the hold device in vref_amp leaking into N1.
-XMHP  HOLDB SU VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMHN  HOLDB SU VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* which would leave the hold devices in vref_amp leaking. L = 2 um slows the
+* edges into the amplifier's hold switches, which the transient solver
+* otherwise fails on at the release.
+XMHP  HOLDB SU VDD VDD sg13_lv_pmos w=0.5u l=2u
+XMHN  HOLDB SU VSS VSS sg13_lv_nmos w=0.5u l=2u
+
+* ------------------------------------------------------------------------------
+* Supply check
+* ------------------------------------------------------------------------------
+
+* UV rises once VDD lies one long-channel PMOS threshold above the tap of
+* node A, about 0.96 V at slow and -40 C and 0.67 V at fast and 125 C, where
+* the mirror legs and the second stage have their headroom. Released below
+* that, the core loses its current and the hold toggles. 0.7 uA while EN is
+* high.
+XUV   UV   TAP VDD VDD sg13_lv_pmos w=0.5u l=4u
+XRUV  UV   UVR VSS rhigh w=0.5u l=680u
+XUVS  UVR  EN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 .ends vref_startup

@@ -16,10 +16,10 @@ The signal path is shown below.
             ▲     │A        │B         └─ 2.6k ─ VREF ── vref_trim (R3, TRIM4..0)
             │   9Q ∥ R1A  R0+72Q ∥ R1B                       vref_core
             │     │TA       │TB
-            ├── vref_amp (INP = TB, INN = TA, self-biased, HOLDB)
-            └── vref_startup (npn sense on A, injection into PG, HOLDB)
+            ├── vref_amp (INP = TB, INN = TA, self-biased, HOLDB, EN)
+            └── vref_startup (npn sense on A, HOLDB)
 
-Every mirror unit has 30 kOhm of rppd in its source. The amplifier's bias is a self-biased loop whose current does not follow VDD, and it has a start-up of its own that injects into the bias node while the loop carries no current. The core then starts because, while HOLDB is low, the amplifier's second stage is off and its sink pulls PG low. The injection device of vref_startup is a second start path that no run needs.
+Every mirror unit has 30 kOhm of rppd in its source. The amplifier's bias is a self-biased loop whose current does not follow VDD. Its start-up injects into both sides of the loop, the bias node NB and the cascode gate NK, while the loop carries no current, so the bias runs before the core is released. While HOLDB is low the second stage is parked (its source switch open, N1 tied to ND) and the sink's current flows through a replica of one mirror unit switched onto PG, so PG sits at the running VSG and the core starts near its final current. When the sense device of vref_startup sees current in node A and the supply lies a PMOS threshold above tap A, HOLDB rises, the replica lets go and the second stage takes over at its balanced current. EN low opens the foot of the amplifier's NMOS, grounds the bias node and pulls PG to VDD, which turns the whole macro off.
 
 ## 2. Results
 
@@ -89,12 +89,13 @@ The top cell indigo_vref in ip/indigo_vref.spice has the ports below. Include th
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
 | VREF | output | 0.500 V after trim, 20 pF cap_cmim to VSS, high-impedance loads only (about 68 kOhm source) |
+| EN | input | enable, CMOS level, high for on; low turns the macro off and VREF falls to 0 V |
 | TRIM0 to TRIM4 | input | static trim code, CMOS levels, TRIM4 the MSB; code 16 is the mid code |
 
-    XREF VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 indigo_vref
+    XREF VDD VSS VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 indigo_vref
     XCL  VREF VSS cap_cmim w=115u l=115u
 
-The macro holds no clocked logic. The trim bits are static pins driven by the chip's trim register, so the project has no logic bench, no digital flow and no logic fault.
+The macro holds no clocked logic. EN and the trim bits are static pins driven by the chip's registers, so the project has no logic bench, no digital flow and no logic fault. The trim pins may sit at either level while EN is low.
 
 ### 3.2 Trim
 
@@ -110,7 +111,7 @@ src/indigo_vref/trim.py holds the procedure (`trim(v16, table)` and `predicted_w
 
 `make model` compiles model/indigo_vref.va with OpenVAF into build/model/indigo_vref.osdi. Load it in ngspice with `osdi build/model/indigo_vref.osdi` (or `pre_osdi` in a control block), include the typical card model/indigo_vref_typ.lib, and instantiate
 
-    NREF VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 indigo_vref_typ
+    NREF VDD VSS VREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 indigo_vref_typ
 
 The card of any corner is written by the model bench into its run folder (indigo_vref_fit.lib), and `make model-card` writes the typical one again.
 
@@ -144,10 +145,10 @@ Each block is one subcircuit in one file under ip/.
 |---|---|---|
 | vref_core | A B TA TB VSS | 3 x 3 units of nine npn13G2 each (81 instances), R0 of 5 and R1A, R1B of 39 equal rppd units (1 x 28.29 um, 7.34 kOhm), taps 23 units above ground; drawn |
 | vref_mirror | VDD VSS PG DA DB DOUT | PMOS 22/6 um legs A and B and two legs for OUT, each with 30 kOhm of rppd in its source, OUT reaching DOUT through 2.6 kOhm, cap_cmim bypass from PG to VDD; drawn |
-| vref_amp | VDD VSS INP INN OUT HOLDB | two-stage Miller amplifier: self-biased cascoded bias of about 1 uA with its own start-up, built of a 32/8 um NMOS unit (bias, tail, four for the sink), 120/6 um input pair, 16/16 um load, eight 4/4 um second-stage units, Cc about 5.4 pF with an rppd nulling resistor, second stage held off while HOLDB is low |
+| vref_amp | VDD VSS INP INN OUT HOLDB EN | two-stage Miller amplifier: self-biased cascoded bias of about 1 uA with its own start-up into NB and NK, built of a 32/8 um NMOS unit (bias, tail, four for the sink), 120/6 um input pair, 16/16 um load, eight 4/4 um second-stage units, Cc about 5.4 pF with an rppd nulling resistor; while HOLDB is low the second stage is parked and a replica of a mirror unit precharges PG; EN low opens the NMOS foot switch and pulls PB, BS and PG to VDD |
 | vref_trim | VREF VSS VDD TRIM0..TRIM4 | R3 of 68.2 kOhm at code 15.5, binary segments XSTEP1 to XSTEP16 of 1 to 16 LSB (0.39 %) shorted by 40/0.13 um NMOS switches, 2.5 kOhm of base below the switches |
-| vref_startup | VDD VSS PG SENSE HOLDB | one npn13G2 unit sensing node A into a PMOS mirror and rhigh, two inverters that drive HOLDB rail to rail, injection NMOS into PG |
-| indigo_vref | VDD VSS VREF TRIM0..TRIM4 | top cell, with route loads (cparasitic) on the nets between blocks |
+| vref_startup | VDD VSS SENSE TAP HOLDB EN | one npn13G2 unit sensing node A into a PMOS mirror and rhigh; a supply check that holds while VDD lies less than a PMOS threshold above tap A; a gate and an inverter that drive HOLDB rail to rail |
+| indigo_vref | VDD VSS VREF EN TRIM0..TRIM4 | top cell, with route loads (cparasitic) on the nets between blocks |
 
 ## 5. Layout
 
@@ -167,8 +168,8 @@ The npn array is a 3 x 3 common centroid of units with the node-A unit at its ce
 | ip/ | the five blocks, the top cell, the design point and the writer of the core's resistor segments |
 | model/ | the Verilog-A model and its typical card, written by `make model-card` |
 | layout/ | the layout script of vref_core and vref_mirror and the rule measurement command |
-| benches/ | ngspice decks, the command benches derivation.py, trim.py, model.py and startup.py, the noise ranking noise_contributors.py, and the run scripts crossings.py, mismatch.py and mismatch_budget.py |
-| src/indigo_vref/ | VBIC model reader, sizing derivation, trim procedure, model fit, start-up figures, rule measurement, crossing tables, plot readers and the extraction's npn setting |
+| benches/ | ngspice decks, the command benches derivation.py, trim.py, model.py, startup.py, restart.py and enable.py, the noise ranking noise_contributors.py, and the run scripts crossings.py, mismatch.py and mismatch_budget.py |
+| src/indigo_vref/ | VBIC model reader, sizing derivation, trim procedure, model fit, start-up figures, waveform figures of the restart and enable benches, rule measurement, crossing tables, plot readers and the extraction's npn setting |
 | tests/ | unit tests, with their inputs and the planted-fault patches in tests/cases/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, crossing table, the plot script and the pictures |
