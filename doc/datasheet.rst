@@ -173,8 +173,11 @@ The output noise density at VREF is shown below.
 
 .. image:: noise_density.png
 
-The start-up after a 10 us supply ramp is shown below. VREF overshoots while
-HOLDB holds the amplifier's second stage off and then settles.
+The start-up after a 10 us supply ramp is shown below. While HOLDB is low,
+PG is precharged to a replica of its running VSG, so VREF rises towards its
+final value with the output capacitor's time constant. At the hot corners
+the replica carries about 1.4 times the running current, and VREF rises a
+few percent above its final value before the loop takes over.
 
 .. image:: startup.png
 
@@ -258,10 +261,11 @@ does not need the core. While the core is off, the start-up holds HOLDB low.
 The amplifier's second stage is then parked with its source switch open and
 N1 tied to ND, and the sink's current flows through a replica of one mirror
 unit switched onto PG, so PG sits near its running level and the core
-starts near its final current. Node A rises, the sense device releases
-HOLDB, the replica lets go and the second stage takes over at its balanced
-current. VREF rises to its final value without overshoot on a 10 us ramp.
-The trim pins are read continuously and may be written after the supply is
+starts near its final current. Node A rises, and once the supply lies about
+one PMOS threshold above tap A, where the loop has its headroom, the start-up
+releases HOLDB, the replica lets go and the second stage takes over at its
+balanced current. The release comes at 0.96 V at slow_1p08V_m40C and 0.67 V
+at fast_1p32V_125C on a slow ramp. The trim pins are read continuously and may be written after the supply is
 up.
 
 6.4 Enable and restart
@@ -274,10 +278,10 @@ capacitor. Only leakage flows from VDD, and no gate is left floating. The
 trim pins may sit at either level while EN is low. When EN rises with the
 supply up, the start-up sequence of section 6.3 runs again from a
 discharged state. A short EN pulse and a supply dip return through the same
-sequence. After a dip to 0.8 V, below the operating range, for longer than
-a few microseconds at the cold corners, the loop runs out of headroom and
-VREF overshoots when the supply returns (section 3), so a circuit that
-samples VREF must wait the restart time after a brown-out.
+sequence. A dip below the supply check's threshold asserts the hold again,
+so the core waits in its precharged state and restarts when the supply
+returns. A circuit that samples VREF must wait the restart time of section 3
+after EN rises or after a brown-out.
 
 6.5 Supply rejection between 50 kHz and 1 MHz
 ---------------------------------------------

@@ -47,6 +47,14 @@ the cases of sections 3 and 4.
 * R0, R1A and R1B are equal rppd units (5, 39 and 39 units of 1 x 28.29 um,
   taps 23 units above ground), set from ip/design_point.toml (RV9). R1 is
   drawn at 1.017 of its zero-slope value.
+* The enable mode lives in the blocks that are not drawn. vref_amp gains EN:
+  a short switch at the common source of its NB-gated NMOS, a pull-down on
+  NB and pull-ups on PB, BS and PG. vref_startup gains EN and the tap of
+  node A for its supply check, and loses the injection device and its PG
+  port (RV21, RV22, DR19).
+* While HOLDB is low the amplifier's second stage is parked and PG is
+  precharged by the sink's current through a replica of one mirror unit,
+  in place of the plan's injection into PG with the second stage off (DR19).
 * Every transient from zero starts with uic, so no operating point is solved
   with the supply at 0 V. The small-signal and noise benches reach their
   state by a 1 ms transient from zero and then solve an operating point
@@ -468,15 +476,22 @@ vref_core and vref_mirror extracted), unless a row names another run.
    * - RV21
      - Start-up overshoots to 75 % of the final value.
      - minor
-     - Pending: the hold sequence changes with the enable mode.
-     - overshoot_pct is printed by the startup bench (50 to 54 % at the
-       cold corners and typ, 0 to 0.5 % hot), not yet bounded. Pending.
+     - While HOLDB is low the second stage is parked (source switch open,
+       N1 tied to ND) and the sink's current flows through a replica of
+       one mirror unit on PG, so the core starts near its final current.
+       A supply check holds the release until the loop has headroom
+       (failures notes 42, 46 and 47).
+     - startup and restart benches print the overshoot of every case, with
+       goals of 20 % (runs, section 12).
    * - RV22
      - The injection device of vref_startup is a start path that nothing
        needs.
      - minor
-     - Pending: decided with the restart cases of the enable mode.
-     - fault_startup_drain stays in signoff/pending. Pending.
+     - Removed. The hold's replica precharge is the core's start path and
+       needs no injection into PG, and the bias has its own start path.
+       fault_startup_drain and its pending row went with the device.
+     - startup_state over the ramps and the forced runs, and restart_state
+       over the restart cases, 20 samples at five corners (runs).
    * - RV23
      - doc/crossings.rst predated the switch widening and left out the trim
        bench.
@@ -536,8 +551,11 @@ The table below lists the findings on section 9 of the plan.
      - Overshoot of at most 20 % is out of reach with the present hold
        sequence.
      - serious
-     - Pending: the mechanism changes with the enable mode.
-     - Pending.
+     - The mechanism changed: PG precharged to a replica of its running
+       VSG by the sink's current, the second stage parked at its balanced
+       current, and no other kick (failures note 47).
+     - startup_overshoot and restart_overshoot with goals of 20 % (runs,
+       section 12).
    * - DR20
      - Drawing the amplifier and the start-up hides the planted circuit
        faults, and brings back selft=1.
@@ -548,8 +566,11 @@ The table below lists the findings on section 9 of the plan.
    * - DR21
      - CI would outgrow 45 minutes.
      - serious
-     - The 100 Hz pair runs outside CI. Run time is given per configuration
-       in core-seconds.
+     - The 100 Hz pair runs outside CI. The restart cases run in one
+       transient a sample in a bench of their own, judged only in
+       indigo_vref.toml, and the faults of the enable mode aim at the short
+       single-sample enable bench. Run time is given per configuration in
+       core-seconds.
      - The README's checks section gives the core-seconds of each
        configuration from the clean-clone run.
 
@@ -732,3 +753,100 @@ its sigma from 0.69 to 0.42 %. The mirror's sigma did not move, because its
 start-up's mismatch still shows 0.17 to 0.32 % after trim, the design's own
 error, which every column carries. The 200-sample tail (section 5) did not
 follow the 20-sample worst down (doc/failures.rst note 41).
+
+10. Review of the settled circuit
+=================================
+
+The settled circuit of the step on supply rejection and noise was read
+again from its netlists, plots and runs (clean-clone CI at 5b3b006). The
+table below lists the findings and where each stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - RV26
+     - The trimmed error's anatomy was never shown: each sample's VREF(T)
+       differs from its corner's mean by a constant and a PTAT part, and
+       the trim leaves the PTAT part's slope.
+     - serious
+     - Pending: curvature correction, the supply residue and the PTAT part
+       of the mismatch are the next step.
+     - Pending (signoff/pending mismatch_200_goal).
+   * - RV27
+     - The mirror's four source resistors are 0.5 um strips drawn apart.
+     - minor
+     - Pending: widened and drawn as one group when the mirror is redrawn.
+     - Pending.
+   * - RV28
+     - The amplifier's self-biased loop started by leakage at the cold
+       slow corner, 11 us after the supply, with a 12 % dip of VREF after
+       it had arrived.
+     - serious
+     - XPK injects into the cascode gate NK beside XPI into NB while BS is
+       low, so both sides of the loop start at once.
+     - bias_lead (enable bench, at least 0 us at five corners, runs); the
+       startup bench's nklow run (NK held at 0 V, then released);
+       fault_bias_start (XPK left out) fails bias_lead (runs).
+   * - RV29
+     - The ladder's smallest step is 0.334 % at fs_1p08V_m40C.
+     - minor
+     - Pending: the next step brings every step within 0.39 % +- 5 %.
+     - ladder bench at five corners (runs), goal unchanged. Pending.
+   * - RV30
+     - The untrimmed spread's tail sits 2.4 mV from the startup_state
+       window.
+     - serious
+     - Pending: the instance counts of the next step are chosen to lower
+       it.
+     - startup_state and vref_untrimmed_corners in CI (runs).
+
+11. Review of the plan for step 7
+=================================
+
+The findings below on the plan for curvature correction and the accuracy
+floor stand for the next step. None of them is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR22
+     - A floor goal on the trimmed error of the nominal sample would pass
+       or fail by chance with the ladder's half step.
+     - serious
+     - No floor goal; the supply part is bounded by the DC rejection goal
+       and the bow by the tempco goal at typ.
+     - Pending.
+   * - DR23
+     - A tempco goal of 8 ppm/C at every corner needs a slope trim.
+     - serious
+     - Tempco goal at typ only; the other corners recorded.
+     - Pending.
+   * - DR24
+     - The curvature term adds PTAT mismatch.
+     - serious
+     - The third group enters the mismatch budget before the redraw.
+     - Pending.
+   * - DR25
+     - R4 lowers the loop's Z_B - Z_A and raises the amplifier's gain to
+       VREF.
+     - serious
+     - R4 in the loop budget before sizing, Cc set again.
+     - Pending.
+   * - DR26
+     - A fixed-gate output cascode or more core-leg resistance backfires.
+     - serious
+     - An output-leg drain that follows VA through a cascode on a low tap
+       of R1A.
+     - Pending.

@@ -43,11 +43,11 @@ XMIN  SU   REL SN  VSS sg13_lv_nmos w=0.5u l=2u
 XMUN  SN   UV  VSS VSS sg13_lv_nmos w=0.5u l=2u
 
 * HOLDB, rail to rail. REL rests 50 to 60 mV below VDD at the fast corner,
-* which would leave the hold devices in vref_amp leaking. L = 2 um slows the
-* edges into the amplifier's hold switches, which the transient solver
-* otherwise fails on at the release.
-XMHP  HOLDB SU VDD VDD sg13_lv_pmos w=0.5u l=2u
-XMHN  HOLDB SU VSS VSS sg13_lv_nmos w=0.5u l=2u
+* which would leave the hold devices in vref_amp leaking. L = 20 um spreads
+* the release over about a microsecond. With sharp edges ngspice stopped on
+* the core's npn13G2 at the release in one run of ten.
+XMHP  HOLDB SU VDD VDD sg13_lv_pmos w=0.5u l=20u
+XMHN  HOLDB SU VSS VSS sg13_lv_nmos w=0.5u l=20u
 
 * ------------------------------------------------------------------------------
 * Supply check
