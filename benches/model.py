@@ -35,12 +35,6 @@ AMP_COARSE = (-50e-3, 50e-3, 0.1e-3)
 AMP_FINE_HALF = 0.4e-3
 AMP_FINE_STEP = 1e-6
 
-# nets of the amplifier seeded from a transient before each sweep
-AMP_SEEDS = ("xamp.nb", "xamp.pb", "xamp.bs", "xamp.nk", "xamp.nk2", "xamp.nbc", "xamp.ns",
-             "xamp.nt", "xamp.nd", "xamp.n1", "out", "xamp.s6", "xamp.nf")
-AMP_SEED_STEP = 0.1e-6
-AMP_SEED_TIME = 200e-6
-
 # transistor sweep: one transient a temperature, supply and code stepped
 RAMP = 10e-6
 LOAD = 12e-6
@@ -158,14 +152,26 @@ def mirror_point(folder, temp, vdd, point):
     return {"pg": pg, "ratio": ratio, "slope": slope}
 
 
+def amp_seeds(vdd, start):
+    """Running-state voltages that seed the first point of a sweep.
+
+    A railed input leaves N1 at VDD and the output at ground; near balance
+    both sit mid-way.
+    """
+    railed = start < -AMP_FINE_HALF
+    return {"xamp.nb": 0.18, "xamp.pb": vdd - 0.55, "xamp.bs": vdd - 0.05, "xamp.nk": 0.52,
+            "xamp.nk2": 0.25, "xamp.nbc": 0.34, "xamp.ns": 0.036, "xamp.nt": 0.3,
+            "xamp.nd": vdd - 0.5, "xamp.n1": vdd if railed else vdd - 0.5,
+            "out": 0.0 if railed else vdd / 2, "xamp.s6": vdd, "xamp.nf": 0.0}
+
+
 def run_amp(folder, header, netlist, points, name, sweeps):
     # Gmin stepping from zero fails on the first point of some sweeps, because
-    # the self-biased loop and the open-loop output leave it many states. A
-    # transient from zero at the sweep's first input finds the running state,
-    # which then seeds the first point through .nodeset.
-    names = {node: "seed_" + node.split(".")[-1] for node in AMP_SEEDS}
-    seeds = " ".join(f"{name}=0" for name in names.values())
-    nodesets = " ".join(f"v({node})={{{name}}}" for node, name in names.items())
+    # the self-biased loop and the open-loop output leave it many states, so
+    # the first point is seeded through .nodeset at the running state.
+    names = {node: "seed_" + node.split(".")[-1] for node in amp_seeds(VDD_REF, 0.0)}
+    seeds = " ".join(f"{seed}=0" for seed in names.values())
+    nodesets = " ".join(f"v({node})={{{seed}}}" for node, seed in names.items())
     lines = ["* model: amplifier, open loop, input swept about the taps",
              *header_lines(header, netlist),
              f"VDD  VDD   0 {VDD_REF}",
@@ -180,16 +186,10 @@ def run_amp(folder, header, netlist, points, name, sweeps):
     for key, point in points.items():
         temp, vdd = key
         start, stop, step = sweeps[key]
-        setting = [f"option temp={temp:g}", "option noopiter", f"alter @vdd[dc] = {vdd:g}",
-                   f"alter @vhb[dc] = {vdd:g}", f"alter @vcm[dc] = {point['ta']:.9g}"]
-        # the transient starts from zero, so the last sweep's seeds go first
-        lines += [f"alterparam {seed} = 0" for seed in names.values()]
-        lines += ["reset", *setting, f"alter @vin[dc] = {start:.9g}",
-                  f"tran {AMP_SEED_STEP:g} {AMP_SEED_TIME:g} uic"]
-        for node, seed in names.items():
-            lines += [f"let seed = v({node})", "let seed = seed[length(seed) - 1]",
-                      f"alterparam {seed} = $&seed"]
-        lines += ["destroy all", "reset", *setting,
+        lines += [f"alterparam {names[node]} = {value:.6g}"
+                  for node, value in amp_seeds(vdd, start).items()]
+        lines += ["reset", f"option temp={temp:g}", "option noopiter", f"alter @vdd[dc] = {vdd:g}",
+                  f"alter @vhb[dc] = {vdd:g}", f"alter @vcm[dc] = {point['ta']:.9g}",
                   f"dc VIN {start:.9g} {stop:.9g} {step:g}",
                   f"wrdata {name}_{temperature_tag(temp)}_{round(vdd * 100)}.txt v(out) i(vdd)",
                   "destroy all"]

@@ -725,12 +725,18 @@ Fix: a supply check in vref_startup. A long PMOS from VDD, gated by tap A,
 against 1.8 MOhm of rhigh gives UV, which enters SU's gate beside REL, so
 the core is released only once VDD lies about one PMOS threshold above tap
 A (0.96 V at slow_1p08V_m40C, 0.67 V at fast_1p32V_125C, 0.78 V at
-fs_1p08V_125C), where the loop has its headroom. HOLDB and the amplifier's
-HOLD are driven by 0.5/2 um inverters, which slow the edges into the hold
-switches. The 1 ms ramp then runs at the five corners with the maximum
-step of 1 and of 0.5 us (ramp deck outside the sign-off, nominal sample).
-The same check holds the core during a dip to 0.8 V at the cold corners,
-which removed the overshoot after it (note 47).
+fs_1p08V_125C), where the loop has its headroom. The same check holds the
+core during a dip to 0.8 V at the cold corners, which removed the overshoot
+after it (note 47).
+
+The first CI run with the check (commit ba834f0) still stopped with a time
+step too small at the release in 13 runs: ten 1 ms ramps at
+slow_1p08V_m40C, fs_1p08V_125C and fs_1p08V_m40C, two restart runs and the
+vref bench at fs_1p08V_m40C. Other solver settings (trtol, abstol, vntol,
+trapezoidal integration) each left four to twelve of the 13 failing. A
+HOLDB driver and HOLD inverter of L = 20 and 10 um, which spread the
+release over about a microsecond, ran all 13 (the same decks and samples,
+rerun outside the sign-off).
 
 47. Start-up overshoot of 54 %
 ==============================
@@ -751,8 +757,57 @@ bench at 5b3b006, nominal sample). Attempts at the mechanism:
    ramp (fs_1p08V_125C, where the replica carries the sink's 1.4 times
    larger current while the release waits for 0.78 V), and under 20 %
    after every restart case (scratch runs of the ramp and enable decks,
-   nominal sample).
+   nominal sample). The slower release of note 46 raised the 10 us ramp's
+   overshoot at fs_1p08V_125C to 19 to 20 % (startup bench, two samples),
+   and a replica of 1.27 mirror units in place of one brought it to 16 %
+   (nominal sample).
 
-Fix: attempt 3. The overshoot of every start-up and restart case is
-printed and held to its goal of 20 % (restart_overshoot and
-startup_overshoot).
+Fix: attempt 3 with the larger replica. The overshoot of every start-up
+and restart case is printed and held to its goal of 20 % (restart_overshoot
+and startup_overshoot).
+
+The goal that VREF never leaves its 1 % band after first reaching it is
+missed in two places. At the hot corners the 10 us ramp passes through the
+band before the loop takes over (up to 19.4 %, CI run at a69ceda). The
+startup bench's run with NK held at 0 V dips by 11 to 25 % after NK is
+released, because until then the amplifier ran on the injected bias, a
+state that the start path of the bias never leaves it in on a ramp. Both
+stay in signoff/pending.
+
+48. Amplifier sweeps of the model bench without a start
+=======================================================
+
+The model bench sweeps the amplifier open loop, with HOLDB high, and solves
+each sweep's first point by gmin stepping from zero. With the enable and
+hold devices the first point failed at fs_1p08V_125C and fs_1p08V_m40C
+(gmin and source stepping failed, CI run at ba834f0), and which device
+removal or load made it converge changed from corner to corner.
+
+Fix: the first point of each sweep is seeded through .nodeset with the
+running state of the bias, the first stage and the output (N1 at VDD and
+the output at ground for a railed input, both mid-way near balance). A
+transient from zero in front of each sweep, tried first, did not finish
+within 20 minutes at slow_1p08V_m40C (CI run at a69ceda). The bench still
+refuses any gmin or source stepping warning.
+
+49. HOLDB 17.5 mV below VDD at rest
+===================================
+
+With the 0.5/20 um pull-up of note 46, HOLDB rests 17.5 mV below VDD at
+fast_1p32V_125C, against the goal of 5 mV (vref bench). The pull-up has
+about 0.7 MOhm, and the gates of the hold switches and of the amplifier's
+HOLD inverter leak about 24 nA there. The hold switches gated by HOLDB (the
+N1 to ND tie and the replica's PMOS) then see a reverse VGS of about 0.5 V,
+so no current reaches the signal path, which was the reason for the goal
+when a PMOS from VDD held N1. Attempts:
+
+1. A keeper PMOS gated by HOLDB's own inverse: below 0.45 V of supply on
+   the 1 ms ramp at slow_1p08V_m40C it latched HOLDB high while SU held
+   the core, and the solver stopped when XMHN took over at 0.47 V.
+2. A keeper of 1/4 um that follows SU through two 0.5/4 um inverters, so
+   it closes only after the release: HOLDB rested 1.8 mV below VDD at
+   fast_1p32V_125C, but its late edge brought back the solver failure at
+   the release on the 1 ms ramp at slow_1p08V_m40C, and with a stronger
+   XMHN two of the 13 runs of note 46 failed again.
+
+The goal stays in signoff/pending with its best figure.

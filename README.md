@@ -54,7 +54,7 @@ The table below gives the figures of the present design against the specificatio
 
 The supply current row holds at the typical corner only. The goals of signoff/indigo_vref.toml bound the saturation margin of every device of the signal path (at least 0, least 52 mV, mirror leg A at fs_1p08V_m40C), the offset between the core nodes (within 1 mV, at most 0.21 mV), HOLDB at rest (under 5 mV below VDD), VREF at the operating point of the small-signal and noise benches, the trim ladder's steps, switch Ron, gate current and leakage, the model's fitted offset and the trim prediction. Five goals are missed and stand in signoff/pending with their best figures and the three attempts recorded for each in doc/failures.rst: the least PSRR over frequency (40 dB), PSRR at DC and at 1 kHz (60 dB), and the output noise at 1 kHz and from 0.1 to 10 Hz. The 1 % stretch row after trim is met at every corner. The PSRR row takes a 1 kHz ripple transient from zero, and the AC figure beside it, after an operating point seeded from the running state, agrees within 0.04 dB. The start-up time is counted from the start of the supply ramp, because at the fast corner VREF reaches its band before the ramp ends.
 
-The planted faults are caught in the same run. fault_startup_hold (the HOLDB driver's PMOS source on VSS) fails startup_time. fault_amp_load (the first-stage load of the amplifier drawn with two fingers on its output side) fails vref_untrimmed_typ (0.6690 V at typ), and as fault_amp_load_model it moves the model's fitted offset to 21.9 to 22.0 mV at the taps over the five corners, past the bounds of the row model_offset, which its goal shares. fault_mirror_via (a via left out of the mirror's output leg) fails lvs of vref_mirror.
+The planted faults are caught in the same run. fault_startup_hold (the HOLDB driver's PMOS source on VSS, so the core stays held in its precharged state) fails startup_time. fault_amp_load (the first-stage load of the amplifier drawn with two fingers on its output side) fails vref_untrimmed_typ, and as fault_amp_load_model it moves the model's fitted offset past the bounds of the row model_offset, which its goal shares. fault_enable_foot (the gate of the amplifier's foot switch tied to VDD) fails idd_disabled_typ, and fault_bias_start (the start device of the bias cascode gate left out) fails bias_lead. fault_mirror_via (a via left out of the mirror's output leg) fails lvs of vref_mirror.
 
 The supply rejection and the output noise at the five corners are shown below, drawn by doc/plots.py (`make plots`) from bench runs on 2026-12-26 at commit 0851356, whose circuit is that of 297287e, with vref_core and vref_mirror extracted (marked extracted, as in the table above). The rejection comes from the AC after the seeded operating point, and the noise from the noise bench on the Sparse solver.
 
