@@ -44,9 +44,8 @@ RGN   GN GNS 1k
 XSN   xdut.xamp.nb GNS 0 0 sg13_lv_nmos w=10u l=0.13u
 
 * The bias cascode's gate held at 0 V until trel, which cuts the loop's
-* degenerated side. The switch opens over 2 us, because with a 100 ns edge
-* ngspice stopped on the core's npn13G2 at the release at fs_1p08V_m40C.
-VGK   GK 0 PWL(0 {holdnk*vdd} {trel} {holdnk*vdd} {trel+2u} 0)
+* degenerated side
+VGK   GK 0 PWL(0 {holdnk*vdd} {trel} {holdnk*vdd} {trel+100n} 0)
 RGK   GK GKS 1k
 XSK   xdut.xamp.nk GKS 0 0 sg13_lv_nmos w=10u l=0.13u
 

@@ -72,7 +72,8 @@ typical corner's samples. The corners are typ_1p20V_27C (tt, 1.20 V, 27 C),
 slow_1p08V_m40C (ss, wcs passives, 1.08 V, -40 C), fast_1p32V_125C (ff, bcs,
 1.32 V, 125 C), fs_1p08V_125C and fs_1p08V_m40C (fs, bcs, 1.08 V). Every
 figure comes from the whole ``signoff run`` of ``make test`` on a clean clone
-at commit 297287e (2026-12-26). The source column says how the circuit was
+at commit a69ceda (2026-12-26), and the model rows from the run at
+commit fb0d5dd, whose model bench is the present one. The source column says how the circuit was
 simulated:
 
 * extracted: vref_core and vref_mirror from their drawn layouts (Magic,
@@ -85,27 +86,32 @@ simulated:
 ========================================  ========================  ======  ===============  ======  =======  =========
 Parameter                                 Conditions                Min     Typ              Max     Unit     Source
 ========================================  ========================  ======  ===============  ======  =======  =========
-VREF before trim                          code 16                   0.4983  0.5014           0.5036  V        extracted
-Worst error after trim                    20 samples                0.17    0.21 to 0.69     0.90    %        extracted
-Predicted less measured worst error       20 samples                -0.75   -0.51 to 0.00    0.00    %        model
-Box tempco                                code 16, -40 to 125 C     6.0     7.3              15.7    ppm/C    extracted
-PSRR at DC                                10 mV step of VDD         44.0    60.8             60.8    dB       extracted
-Line regulation                           10 mV step of VDD         -1.23   0.18             1.27    %/V      extracted
-PSRR at 1 kHz                             20 pF on VREF             43.5    59.7             59.7    dB       extracted
-PSRR at 10 MHz                            20 pF on VREF             53.8    55.9             56.5    dB       extracted
-Least PSRR, 10 Hz to 100 MHz              at 126 to 224 kHz         27.0    28.5             31.3    dB       extracted
-Output noise density                      1 kHz                     613     710              745     nV/rtHz  extracted
-Output noise                              0.1 to 10 Hz              26.2    28.8             31.5    uVrms    extracted
-Phase margin                              loop broken at PG         66.2    71.8             73.8    deg      extracted
-Start-up time to 1 %                      from ramp start, 20 smp.  8.8     14.8 to 15.0     28.0    us       extracted
-VREF at the end of start-up runs          20 samples                0.482   0.487 to 0.512   0.513   V        extracted
-Overshoot during start-up                 20 samples, of final      0.0     48.0 to 53.5     57.2    %        extracted
-Supply current                            typ only                  -       26.9             -       uA       extracted
-Offset between the core nodes, VB - VA                              -0.02   0.10             0.21    mV       extracted
+VREF before trim                          code 16                   0.4997  0.5018           0.5039  V        extracted
+Worst error after trim                    20 samples                0.11    0.11 to 0.82     0.82    %        extracted
+Predicted less measured worst error       20 samples                -0.63   -0.62 to 0.06    0.06    %        model
+Box tempco                                code 16, -40 to 125 C     5.5     14.6             20.2    ppm/C    extracted
+PSRR at DC                                10 mV step of VDD         43.2    68.9             68.9    dB       extracted
+Line regulation                           10 mV step of VDD         -1.38   0.07             0.75    %/V      extracted
+PSRR at 1 kHz                             20 pF on VREF             42.6    63.2             63.2    dB       extracted
+PSRR at 10 MHz                            20 pF on VREF             53.7    55.8             56.5    dB       extracted
+Least PSRR, 10 Hz to 100 MHz              at 126 to 224 kHz         25.5    26.9             28.9    dB       extracted
+Output noise density                      1 kHz                     619     717              753     nV/rtHz  extracted
+Output noise                              0.1 to 10 Hz              26.3    28.9             31.7    uVrms    extracted
+Phase margin                              loop broken at PG         66.6    71.9             73.8    deg      extracted
+Start-up time to 1 %                      from ramp start, 20 smp.  11.2    13.1 to 13.4     16.7    us       extracted
+VREF at the end of start-up runs          20 samples                0.486   0.491 to 0.514   0.515   V        extracted
+Overshoot of the supply ramps             20 samples, of final      0.7     3.3 to 4.4       19.4    %        extracted
+Restart time to 1 %                       worst case, 20 samples    11.2    13.0 to 13.4     16.6    us       extracted
+Overshoot after a restart                 worst case, 20 samples    0.0     2.2 to 6.7       19.4    %        extracted
+Enable time to 1 %                        EN rising, supply up      4.8     5.5              7.5     us       extracted
+VREF fall to 10 mV                        EN falling                4.3     5.3              6.4     us       extracted
+Supply current, EN low                    typ and fast only         14.8    14.8             260.9   nA       extracted
+Supply current                            typ only                  -       27.0             -       uA       extracted
+Offset between the core nodes, VB - VA                              0.06    0.18             0.35    mV       extracted
 Trim step, smallest and largest           trim ladder alone         0.334   0.383 to 0.390   0.407   %        schematic
 Output resistance, R3 at code 16          27 C                      61.6    68.4             75.2    kOhm     model
-Model against transistors                 8 T, 5 codes, 3 VDD       0.40    0.40             0.42    mV       model
-Amplifier offset at the taps              27 C, 1.2 V               0.03    0.05             0.06    mV       model
+Model against transistors                 8 T, 5 codes, 3 VDD       0.34    0.35             0.37    mV       model
+Amplifier offset at the taps              27 C, 1.2 V               0.07    0.10             0.11    mV       model
 ========================================  ========================  ======  ===============  ======  =======  =========
 
 The trimmed error is the worst of ``|VREF / 0.500 V - 1|`` over -40, -10, 27, 60,
@@ -130,24 +136,26 @@ of section 3. The first-stage loads XM3 and XM4 and the input pair lead at
 ===============  ==========  ===========  =============  ============  ================
 Corner           10 Hz       1 kHz        100 kHz        0.1 to 10 Hz  10 Hz to 100 kHz
 ===============  ==========  ===========  =============  ============  ================
-typ_1p20V_27C    4274        710          411            28.8          166
-slow_1p08V_m40C  4108        675          343            27.7          151
-fast_1p32V_125C  4433        723          470            29.9          175
-fs_1p08V_125C    4674        745          473            31.5          177
-fs_1p08V_m40C    3882        613          390            26.2          145
+typ_1p20V_27C    4294        717          414            28.9          168
+slow_1p08V_m40C  4128        682          344            27.8          153
+fast_1p32V_125C  4450        730          475            30.0          176
+fs_1p08V_125C    4697        753          479            31.7          180
+fs_1p08V_m40C    3901        619          395            26.3          147
 ===============  ==========  ===========  =============  ============  ================
 
 Densities are in nV/rtHz and rms figures in uVrms. The rms from 0.1 to 10 Hz
-is about one sixth of the peak-to-peak value, so 28.8 uVrms is about
-190 uVpp.
+is about one sixth of the peak-to-peak value, so 28.9 uVrms is about
+174 uVpp.
 
 4. Typical curves
 =================
 
 The curves below are drawn by ``make plots`` (doc/plots.py) from bench runs
-at commit 0851356, whose circuit is that of section 3, with vref_core and
-vref_mirror extracted, except the trimmed error, which is read from
-``make mismatch-200`` on the same circuit.
+at commit fb0d5dd, whose circuit is that of section 3, with vref_core and
+vref_mirror extracted. Two are older: VREF against the trim code, from the
+model bench at commit 0851356, and the trimmed error, read from
+``make mismatch-200`` at commit 2b66dee, both before the enable mode was
+added.
 
 VREF at code 16 over temperature is shown below at the five corners. The fs
 corners differ only in the temperature at which the other benches run, so
@@ -176,8 +184,9 @@ The output noise density at VREF is shown below.
 The start-up after a 10 us supply ramp is shown below. While HOLDB is low,
 PG is precharged to a replica of its running VSG, so VREF rises towards its
 final value with the output capacitor's time constant. At the hot corners
-the replica carries about 1.4 times the running current, and VREF rises a
-few percent above its final value before the loop takes over.
+the replica carries about 1.1 times the running current while the supply
+check waits for the loop's headroom, and VREF rises up to 16 % above its
+final value (fs_1p08V_125C) before the loop takes over.
 
 .. image:: startup.png
 

@@ -850,3 +850,68 @@ floor stand for the next step. None of them is built yet.
      - An output-leg drain that follows VA through a cascode on a low tap
        of R1A.
      - Pending.
+
+12. Enable mode and restart
+===========================
+
+The table below gives the figures of the enable mode from the clean-clone
+CI run at commit a69ceda, whose circuit and restart, enable and start-up
+benches are those of the present design, with vref_core and vref_mirror extracted. Rows
+with samples cover 20 fixed-seed mismatch samples at each of the five
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Bound
+     - Worst
+     - Where
+   * - Supply current with EN low, typ (enable)
+     - at most 20 nA
+     - 14.8 nA
+     - typ_1p20V_27C
+   * - Supply current with EN low, fast (enable)
+     - at most 1 uA
+     - 261 nA
+     - fast_1p32V_125C
+   * - EN falling to VREF below 10 mV (enable)
+     - at most 10 us
+     - 6.4 us
+     - slow_1p08V_m40C
+   * - EN rising to VREF within 1 % (enable)
+     - at most 100 us
+     - 7.5 us
+     - slow_1p08V_m40C
+   * - Bias loop running before each hold release (enable)
+     - at least 0 us
+     - 0.38 us
+     - fast_1p32V_125C
+   * - Worst settling over the restart cases (restart)
+     - at most 100 us
+     - 16.6 us
+     - slow_1p08V_m40C sample 11
+   * - VREF at the end of the restart cases (restart)
+     - 0.480 to 0.525 V
+     - 0.4856 V
+     - fs_1p08V_125C sample 9
+   * - VREF at the end of the restart cases (restart)
+     - 0.480 to 0.525 V
+     - 0.5153 V
+     - fast_1p32V_125C sample 11
+   * - Overshoot over the restart cases (restart)
+     - goal at most 20 %
+     - 19.4 %
+     - fs_1p08V_125C sample 9
+   * - Overshoot of the supply ramps (startup)
+     - goal at most 20 %
+     - 19.4 %
+     - fs_1p08V_125C sample 9
+   * - Excursion after arrival, restart cases (restart)
+     - goal at most 1 %
+     - 19.4 %
+     - fs_1p08V_125C sample 9
+   * - Excursion after arrival, start-up runs (startup)
+     - goal at most 1 %
+     - 24.6 %
+     - typ_1p20V_27C sample 7

@@ -811,3 +811,14 @@ when a PMOS from VDD held N1. Attempts:
    XMHN two of the 13 runs of note 46 failed again.
 
 The goal stays in signoff/pending with its best figure.
+
+50. Forced NK release stops the solver on some samples
+======================================================
+
+The start-up bench's run with NK held at 0 V releases it with a 100 ns edge.
+At the nominal sample at fs_1p08V_m40C ngspice stopped with a time step too
+small on the core's npn13G2 40 ns after the release (``make plots``, commit
+a69ceda), while the 100 sample runs of CI at the same commit passed. A 2 us
+release passed at the nominal sample but stopped sample 10 at the same
+corner in CI (commit fb0d5dd). The 100 ns release stays, and the nominal
+run at fs_1p08V_m40C is listed in signoff/pending.

@@ -23,40 +23,50 @@ Every mirror unit has 30 kOhm of rppd in its source. The amplifier's bias is a s
 
 ## 2. Results
 
-The table below gives the figures of the present design against the specification's limits and the design's own goals, from the whole `signoff run` of each configuration that .ci/run made in a clean clone with an empty HOME on 2026-12-26 at commit e17e78d (exit 0 in 23 min 6 s on 8 cores; indigo_vref SIGNOFF OPEN with only the goals of signoff/pending open, vref_core and vref_mirror SIGNOFF PASS). A run at commit 297287e, whose code is the same, gave every figure identically. Rows of signoff/indigo_vref.toml are simulated with vref_core and vref_mirror extracted (Magic, capacitance only) and the amplifier, trim ladder and start-up on their schematics, marked "extracted". The two rows of vref_core.toml and vref_mirror.toml take only their own block from its layout. The derivation row compares the derivation with ngspice on the npn13G2 units alone, with no layout. The model row compares the Verilog-A model, fitted at each corner from block runs, with the whole macro on transistors. Rows with samples give the range over 20 fixed-seed mismatch samples at each corner. The trim bench sweeps temperature and supply itself, so the lock judges it at four corners.
+The table below gives the figures of the present design against the specification's limits and the design's own goals, from the whole `signoff run` of each configuration that .ci/run made in a clean clone with an empty HOME on 2026-12-26 at commit a69ceda, whose circuit and benches are those of the present design except the model bench, and for the model rows from the same run at commit fb0d5dd, whose model bench is the present one. Neither run is a whole pass: a69ceda's model bench timed out at slow_1p08V_m40C and fb0d5dd's start-up bench, with a slower release of the forced NK run since reverted, stopped on one sample (doc/failures.rst notes 48 and 50). Rows of signoff/indigo_vref.toml are simulated with vref_core and vref_mirror extracted (Magic, capacitance only) and the amplifier, trim ladder and start-up on their schematics, marked "extracted". The two rows of vref_core.toml and vref_mirror.toml take only their own block from its layout, from `signoff run` of each at the present commit in the working tree (SIGNOFF PASS for both). The derivation row compares the derivation with ngspice on the npn13G2 units alone, with no layout. The model row compares the Verilog-A model, fitted at each corner from block runs, with the whole macro on transistors. Rows with samples give the range over 20 fixed-seed mismatch samples at each corner. The trim bench sweeps temperature and supply itself, so the lock judges it at four corners.
 
 | Row (bench) | Source | Limit | typ, 1.20 V, 27 C | slow, 1.08 V, -40 C | fast, 1.32 V, 125 C | fs, 1.08 V, 125 C | fs, 1.08 V, -40 C |
 |---|---|---|---|---|---|---|---|
-| VREF before trim, code 16 (vref) | extracted | 0.485 to 0.515 V at typ | 0.5014 | - | - | - | - |
-| VREF before trim, code 16 (vref) | extracted | 0.480 to 0.525 V | 0.5014 | 0.5036 | 0.4993 | 0.4983 | 0.4996 |
-| Worst error after trim, 20 samples (trim) | extracted | at most 2 %, stretch 1 % | 0.21 to 0.69 | 0.24 to 0.90 | 0.17 to 0.72 | 0.19 to 0.72 | - |
-| Predicted less measured worst error, 20 samples (trim) | model and extracted | goal -1 to 1 % | -0.51 to 0.00 | -0.75 to -0.07 | -0.55 to -0.03 | -0.55 to -0.03 | - |
-| Box tempco (tempco) | extracted | at most 75 ppm/C | 7.3 | 11.6 | 6.0 | 15.7 | 15.7 |
-| Box tempco, core alone drawn (vref_core.toml) | extracted | at most 75 ppm/C | 7.0 | 11.0 | 5.9 | 16.4 | 16.4 |
-| PSRR at 1 kHz, ripple transient (psrr) | extracted | at least 40 dB | 59.7 | 43.5 | 50.4 | 43.8 | 43.6 |
-| PSRR at 1 kHz, AC (psrr) | extracted | goal 60 dB, within 1 dB of the ripple | 59.7 | 43.5 | 50.4 | 43.8 | 43.6 |
-| PSRR at DC, two operating points (psrr) | extracted | goal 60 dB | 60.8 | 44.2 | 50.5 | 44.0 | 44.2 |
-| Line regulation (psrr) | extracted | stretch -0.2 to 0.2 %/V | 0.18 | -1.23 | 0.60 | 1.27 | -1.23 |
-| Least PSRR, 10 Hz to 100 MHz, AC (psrr) | extracted | goal 40 dB | 28.5 at 158 kHz | 27.2 at 126 kHz | 31.3 at 224 kHz | 27.3 at 224 kHz | 27.0 at 200 kHz |
-| Least PSRR less the ripple transient at its frequency (psrr) | extracted | goal within 1 dB | 0.000 | 0.001 | 0.000 | 0.003 | 0.002 |
-| PSRR at 10 MHz (psrr) | extracted | at least 25 dB, stretch 35 dB | 55.9 | 56.5 | 54.3 | 54.0 | 53.8 |
-| PSRR at 10 MHz, mirror alone drawn (vref_mirror.toml) | extracted | at least 25 dB | 55.9 | 56.5 | 54.3 | 54.0 | 53.8 |
-| Phase margin (stability) | extracted | at least 50 deg | 71.8 | 73.8 | 66.2 | 67.7 | 68.3 |
-| Start-up time from the start of the 10 us ramp, 20 samples (startup) | extracted | at most 100 us | 14.8 to 15.0 | 27.1 to 28.0 | 8.8 to 9.0 | 10.8 to 11.2 | 15.1 to 15.2 |
-| VREF at the end of every start-up run, 20 samples (startup) | extracted | 0.480 to 0.525 V | 0.487 to 0.512 | 0.491 to 0.512 | 0.483 to 0.513 | 0.482 to 0.512 | 0.487 to 0.508 |
-| Supply current (idd) | extracted | at most 40 uA at typ | 26.9 | - | - | - | - |
-| Output noise at 1 kHz (noise) | extracted | goal 400 nV/rtHz | 710 | 675 | 723 | 745 | 613 |
-| Output noise, 0.1 to 10 Hz (noise) | extracted | goal 23 uVrms | 28.8 | 27.7 | 29.9 | 31.5 | 26.2 |
-| Output noise, 10 Hz to 100 kHz (noise) | extracted | recorded, uVrms | 166 | 151 | 175 | 177 | 145 |
+| VREF before trim, code 16 (vref) | extracted | 0.485 to 0.515 V at typ | 0.5018 | - | - | - | - |
+| VREF before trim, code 16 (vref) | extracted | 0.480 to 0.525 V | 0.5018 | 0.5039 | 0.4999 | 0.4997 | 0.5000 |
+| Worst error after trim, 20 samples (trim) | extracted | at most 2 %, stretch 1 % | 0.11 to 0.82 | 0.17 to 0.79 | 0.15 to 0.75 | 0.14 to 0.82 | - |
+| Predicted less measured worst error, 20 samples (trim) | model and extracted | goal -1 to 1 % | -0.62 to 0.06 | -0.63 to -0.03 | -0.56 to 0.03 | -0.57 to 0.06 | - |
+| Box tempco (tempco) | extracted | at most 75 ppm/C | 14.6 | 20.2 | 8.9 | 5.5 | 5.5 |
+| Box tempco, core alone drawn (vref_core.toml) | extracted | at most 75 ppm/C | 14.1 | 19.6 | 8.5 | 6.2 | 6.2 |
+| PSRR at 1 kHz, ripple transient (psrr) | extracted | at least 40 dB | 63.2 | 42.7 | 51.5 | 48.2 | 42.6 |
+| PSRR at 1 kHz, AC (psrr) | extracted | goal 60 dB, within 1 dB of the ripple | 63.2 | 42.7 | 51.5 | 48.2 | 42.6 |
+| PSRR at DC, two operating points (psrr) | extracted | goal 60 dB | 68.9 | 43.3 | 51.5 | 48.5 | 43.2 |
+| Line regulation (psrr) | extracted | stretch -0.2 to 0.2 %/V | 0.07 | -1.36 | 0.53 | 0.75 | -1.38 |
+| Least PSRR, 10 Hz to 100 MHz, AC (psrr) | extracted | goal 40 dB | 26.9 | 25.8 | 28.9 | 26.0 | 25.5 |
+| Least PSRR less the ripple transient at its frequency (psrr) | extracted | goal within 1 dB | 0.000 | 0.001 | 0.000 | 0.002 | 0.001 |
+| PSRR at 10 MHz (psrr) | extracted | at least 25 dB, stretch 35 dB | 55.8 | 56.5 | 54.0 | 54.1 | 53.7 |
+| PSRR at 10 MHz, mirror alone drawn (vref_mirror.toml) | extracted | at least 25 dB | 55.8 | 56.5 | 54.0 | 54.1 | 53.7 |
+| Phase margin (stability) | extracted | at least 50 deg | 71.9 | 73.8 | 66.6 | 67.9 | 68.4 |
+| Start-up time from the start of the 10 us ramp, 20 samples (startup) | extracted | at most 100 us | 13.1 to 13.4 | 16.4 to 16.7 | 11.2 to 11.3 | 12.0 to 12.3 | 13.1 to 13.4 |
+| VREF at the end of every start-up run, 20 samples (startup) | extracted | 0.480 to 0.525 V | 0.491 to 0.514 | 0.495 to 0.514 | 0.486 to 0.515 | 0.486 to 0.515 | 0.491 to 0.510 |
+| Overshoot of the supply ramps, 20 samples (startup) | extracted | goal at most 20 % | 3.3 to 4.4 | 0.7 to 2.0 | 8.2 to 13.0 | 13.6 to 19.4 | 0.8 to 1.9 |
+| Excursion after first arrival, start-up runs, 20 samples (startup) | extracted | goal at most 1 % | 18.0 to 24.6 | 18.7 to 20.9 | 11.4 to 19.9 | 13.6 to 19.4 | 18.2 to 20.8 |
+| Worst settling over the restart cases, 20 samples (restart) | extracted | at most 100 us, row of the design | 13.0 to 13.4 | 16.4 to 16.6 | 11.2 to 11.3 | 12.0 to 12.3 | 13.0 to 13.3 |
+| VREF at the end of every restart case, 20 samples (restart) | extracted | 0.480 to 0.525 V, row of the design | 0.491 to 0.514 | 0.495 to 0.514 | 0.486 to 0.515 | 0.486 to 0.515 | 0.491 to 0.510 |
+| Overshoot over the restart cases, 20 samples (restart) | extracted | goal at most 20 % | 2.2 to 6.7 | 0.0 to 0.0 | 8.2 to 13.0 | 13.6 to 19.4 | 0.0 to 0.0 |
+| Excursion after first arrival, restart cases, 20 samples (restart) | extracted | goal at most 1 % | 2.2 to 6.7 | 0.9 to 1.0 | 8.2 to 13.0 | 13.6 to 19.4 | 0.9 to 1.0 |
+| Supply current with EN low (enable) | extracted | at most 20 nA at typ, 1 uA at fast, rows of the design | 14.8 | - | 260.9 | - | - |
+| EN falling to VREF below 10 mV (enable) | extracted | at most 10 us, row of the design | 5.3 | 6.4 | 4.5 | 4.4 | 4.3 |
+| EN rising to VREF within 1 % (enable) | extracted | at most 100 us, row of the design | 5.5 | 7.5 | 4.8 | 5.0 | 4.9 |
+| Bias loop running before the hold releases (enable) | extracted | at least 0 us, row of the design | 0.41 | 0.48 | 0.38 | 0.64 | 0.40 |
+| Supply current (idd) | extracted | at most 40 uA at typ | 27.0 | - | - | - | - |
+| Output noise at 1 kHz (noise) | extracted | goal 400 nV/rtHz | 717 | 682 | 730 | 753 | 619 |
+| Output noise, 0.1 to 10 Hz (noise) | extracted | goal 23 uVrms | 28.9 | 27.8 | 30.0 | 31.7 | 26.3 |
+| Output noise, 10 Hz to 100 kHz (noise) | extracted | recorded, uVrms | 168 | 153 | 176 | 180 | 147 |
 | Vbe of the derivation against ngspice (derivation) | schematic | at most 4 mV | 0.00001 | 0.00002 | 0.00001 | 0.00001 | 0.00001 |
-| Model against transistors (model) | model | at most 2 mV | 0.40 | 0.41 | 0.41 | 0.42 | 0.42 |
-| Amplifier offset fitted by the model, at the taps (model) | model | -1 to 1 mV, row and goal of the design | 0.05 | 0.06 | 0.03 | 0.04 | 0.04 |
+| Model against transistors (model) | model | at most 2 mV | 0.35 | 0.36 | 0.37 | 0.34 | 0.34 |
+| Amplifier offset fitted by the model, at the taps (model) | model | -1 to 1 mV, row and goal of the design | 0.10 | 0.11 | 0.07 | 0.10 | 0.10 |
 
-The supply current row holds at the typical corner only. The goals of signoff/indigo_vref.toml bound the saturation margin of every device of the signal path (at least 0, least 52 mV, mirror leg A at fs_1p08V_m40C), the offset between the core nodes (within 1 mV, at most 0.21 mV), HOLDB at rest (under 5 mV below VDD), VREF at the operating point of the small-signal and noise benches, the trim ladder's steps, switch Ron, gate current and leakage, the model's fitted offset and the trim prediction. Five goals are missed and stand in signoff/pending with their best figures and the three attempts recorded for each in doc/failures.rst: the least PSRR over frequency (40 dB), PSRR at DC and at 1 kHz (60 dB), and the output noise at 1 kHz and from 0.1 to 10 Hz. The 1 % stretch row after trim is met at every corner. The PSRR row takes a 1 kHz ripple transient from zero, and the AC figure beside it, after an operating point seeded from the running state, agrees within 0.04 dB. The start-up time is counted from the start of the supply ramp, because at the fast corner VREF reaches its band before the ramp ends.
+The supply current row holds at the typical corner only, and the disabled current at typ_1p20V_27C and fast_1p32V_125C. The restart bench runs, on one transient a sample, the 10 us ramp with EN tied high, EN rising after 40 us low, a 1 us EN pulse, and supply dips to 0.5 and 0.8 V for 2 and 20 us, each measured from its event (for the dips, the supply's return). The enable bench runs one disable and enable on the nominal sample and measures the time from each hold release back to the start of the bias loop. The goals of signoff/indigo_vref.toml bound the saturation margin of every device of the signal path, the offset between the core nodes (within 1 mV), HOLDB at rest (under 5 mV below VDD), VREF at the operating point of the small-signal and noise benches, the trim ladder's steps, switch Ron, gate current and leakage, the model's fitted offset, the trim prediction, and the overshoot and the excursion after arrival of every start-up and restart case. The goals that are missed stand in signoff/pending with their best figures and the attempts recorded in doc/failures.rst: the least PSRR over frequency (40 dB), PSRR at DC and at 1 kHz (60 dB), the output noise at 1 kHz and from 0.1 to 10 Hz, the excursion after arrival of the start-up and restart cases (the hot corners' ramp passes through the band, and the forced NK run dips after its release), and HOLDB at rest at fast_1p32V_125C (17.5 mV). The box tempco rose from 7.3 to 14.6 ppm/C at typ and from 11.6 to 20.2 ppm/C at slow with the enable and hold devices of the amplifier, well inside the specification's 75 ppm/C, and the curvature step takes it up again. The PSRR row takes a 1 kHz ripple transient from zero, and the AC figure beside it, after an operating point seeded from the running state, agrees within 0.04 dB. The start-up time is counted from the start of the supply ramp, because at the fast corner VREF reaches its band before the ramp ends.
 
 The planted faults are caught in the same run. fault_startup_hold (the HOLDB driver's PMOS source on VSS, so the core stays held in its precharged state) fails startup_time. fault_amp_load (the first-stage load of the amplifier drawn with two fingers on its output side) fails vref_untrimmed_typ, and as fault_amp_load_model it moves the model's fitted offset past the bounds of the row model_offset, which its goal shares. fault_enable_foot (the gate of the amplifier's foot switch tied to VDD) fails idd_disabled_typ, and fault_bias_start (the start device of the bias cascode gate left out) fails bias_lead. fault_mirror_via (a via left out of the mirror's output leg) fails lvs of vref_mirror.
 
-The supply rejection and the output noise at the five corners are shown below, drawn by doc/plots.py (`make plots`) from bench runs on 2026-12-26 at commit 0851356, whose circuit is that of 297287e, with vref_core and vref_mirror extracted (marked extracted, as in the table above). The rejection comes from the AC after the seeded operating point, and the noise from the noise bench on the Sparse solver.
+The supply rejection and the output noise at the five corners are shown below, drawn by doc/plots.py (`make plots`) from bench runs on 2026-12-26 at commit fb0d5dd, with vref_core and vref_mirror extracted (marked extracted, as in the table above). The rejection comes from the AC after the seeded operating point, and the noise from the noise bench on the Sparse solver.
 
 ![PSRR over frequency](doc/psrr_frequency.png)
 
@@ -127,13 +137,13 @@ The tests run the unit tests in a virtual environment under build/, draw both la
 
     make test
 
-The clean-clone run at commit e17e78d took the CPU time below for each configuration, simulations included, with nothing else running on the machine.
+The configurations took the CPU time below, simulations included. The clean-clone run of .ci/run at commit fb0d5dd took 59 min 21 s in all on 8 cores, over the 45 minutes aimed at, while `make plots` ran beside it. The restart bench (100 runs of a 1.1 ms transient), the waveforms of the start-up bench and the model bench's seeded sweeps added to indigo_vref.toml. That run stopped after indigo_vref.toml, so vref_core.toml and vref_mirror.toml were run alone at the present commit.
 
-| Configuration | Elapsed | CPU (user + system) |
-|---|---|---|
-| signoff/indigo_vref.toml | 1301 s | 8415 core-s |
-| signoff/vref_core.toml | 26 s | 127 core-s |
-| signoff/vref_mirror.toml | 16 s | 68 core-s |
+| Configuration | Run | Elapsed | CPU (user + system) |
+|---|---|---|---|
+| signoff/indigo_vref.toml | clean clone, fb0d5dd | 3480 s | 12232 core-s |
+| signoff/vref_core.toml | working tree, present commit | 27 s | 133 core-s |
+| signoff/vref_mirror.toml | working tree, present commit | 14 s | 63 core-s |
 
 Longer runs outside CI are `make benches` (every bench at the five corners, nominal sample), `make trim-corners`, `make ladder`, `make crossings`, `make mismatch-200`, `make mismatch-budget` (the trim bench with the mismatch of one block at a time), `make psrr-100hz` (AC beside a 100 Hz ripple) and `make loop-budget` (node capacitances and poles of the loop). `make png` redraws the layout pictures and `make plots` the datasheet's curves.
 
