@@ -73,7 +73,9 @@ slow_1p08V_m40C (ss, wcs passives, 1.08 V, -40 C), fast_1p32V_125C (ff, bcs,
 1.32 V, 125 C), fs_1p08V_125C and fs_1p08V_m40C (fs, bcs, 1.08 V). Every
 figure comes from the whole ``signoff run`` of ``make test`` on a clean clone
 at commit a69ceda (2026-12-26), and the model rows from the run at
-commit fb0d5dd, whose model bench is the present one. The source column says how the circuit was
+commit fb0d5dd, whose model bench is the present one. The output resistance
+comes from the typical model card of the run at commit 297287e, since the
+trim ladder has not changed. The source column says how the circuit was
 simulated:
 
 * extracted: vref_core and vref_mirror from their drawn layouts (Magic,
